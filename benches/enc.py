@@ -1,0 +1,88 @@
+"""ENC of the trimmed channel at the corner: .noise at the output over the height of 2000 e-.
+
+ngspice's .noise is an estimate from the small-signal operating point, which we check against
+the transient's baseline before trusting it.
+"""
+
+import re
+import sys
+
+from nona import spice, trim
+from nona.measure import (MeasurementError, band_rms, detector_leakage, equivalent_noise_charge,
+                          shot_noise_resistance)
+
+CHARGE_E = 2000
+BASELINE_TOLERANCE = 5e-3
+
+# white supply noise that alone would add this much ENC sets the port table's limit
+SUPPLY_NOISE_ENC = 100
+
+# devices whose share of the output noise is printed
+CONTRIBUTORS = {
+    "input": "xcsa.xinput",
+    "bleed": "xcsa.xbleed",
+    "load": "xcsa.xload",
+}
+
+
+def main():
+    corner = spice.Corner()
+    reading, codes = spice.tester_trim(corner, CHARGE_E)
+    print(f"tester reading {reading.amplitude_mv:.3f} mV, {reading.peaking_us:.4f} us; codes pt {codes.pt}, gain {codes.gain}")
+    header = corner.header_at()
+
+    # gain at the trimmed codes
+    time, voltage = spice.pulse(corner, header, codes.pt, codes.gain, CHARGE_E, "calibration", "gain")
+    amplitude, _ = spice.height(time, voltage)
+    baseline = voltage[(time > spice.EVENT_TIME - 1e-6) & (time <= spice.EVENT_TIME)].mean()
+
+    # noise with the leakage's shot noise
+    rshot = shot_noise_resistance(detector_leakage(corner.temp), corner.temp)
+    analysis = """noise v(out) Vnoiseinput dec 20 100 100meg 1
+let operating_out = v(out)
+echo "result operating_out $&operating_out"
+setplot noise2
+let total = onoise_total
+echo "result onoise_total $&total"
+print all > contributions.txt
+ac dec 20 100 100meg
+wrdata supply.data mag(v(out))"""
+    stimulus = "Vnoiseinput noiseinput 0 dc 0 ac 1\nRnoiseinput noiseinput 0 1 noisy=0"
+    deck = spice.channel_deck(header, corner.netlist, codes.pt, codes.gain, stimulus, analysis, rshot=rshot)
+    log = spice.run(deck, corner.folder, "noise")
+    results = dict(re.findall(r"^result (\S+) (\S+)$", log, re.M))
+    try:
+        operating_out = float(results["operating_out"])
+        noise = float(results["onoise_total"])
+    except (KeyError, ValueError):
+        raise spice.SimulationError("the noise run printed no total") from None
+    if abs(operating_out - baseline) > BASELINE_TOLERANCE:
+        raise spice.SimulationError(
+            f".noise operating point {operating_out:.4f} V differs from the transient's {baseline:.4f} V")
+
+    enc = equivalent_noise_charge(noise, amplitude, CHARGE_E)
+    spice.figure("enc_e", enc)
+    spice.figure("noise_uv", noise * 1e6)
+
+    # supply to output transfer over the noise band
+    frequency, transfer = spice.read_table(corner.folder / "supply.data")
+    volts_per_electron = amplitude / CHARGE_E
+    limit = SUPPLY_NOISE_ENC * volts_per_electron / band_rms(frequency, transfer)
+    spice.figure("supply_noise_limit_nv", limit * 1e9)
+
+    # shares of the csa's input, bleed and load devices
+    contributions = (corner.folder / "contributions.txt").read_text()
+    for label, device in CONTRIBUTORS.items():
+        values = [float(v) for name, v in re.findall(r"^(\S+)\s*=\s*(\S+)$", contributions, re.M)
+                  if device in name.lower() and "onoise" in name.lower()]
+        if values:
+            spice.figure(f"share_{label}_pct", sum(values) / noise**2 * 100)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasurementError, trim.TrimError) as error:
+        print(f"enc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

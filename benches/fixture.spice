@@ -1,0 +1,47 @@
+* Bench fixture of the NONA testbenches
+
+* detector: capacitance, leakage and its shot noise
+* The leakage is a bench source, which ngspice keeps silent, so a 0 V sense source with
+* rshot = 2kT/(q*Ileak) across it makes the shot noise 2q*Ileak and Fshot copies it into in.
+* The default rshot makes the branch silent.
+.subckt detector in return cdet=10p rshot=1e18
+Cdet in return {cdet}
+Bleak return in I=200p*pow(5, (temper-27)/58)
+Vshot shot 0 0
+Rshot shot 0 {rshot}
+Fshot return in Vshot 1
+.ends detector
+
+* static code pins through 1 kOhm
+.subckt codes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 pt=8 gain=8
+Vpt0 p0 0 {vdd*(pt - 2*floor(pt/2))}
+Vpt1 p1 0 {vdd*(floor(pt/2) - 2*floor(pt/4))}
+Vpt2 p2 0 {vdd*(floor(pt/4) - 2*floor(pt/8))}
+Vpt3 p3 0 {vdd*(floor(pt/8) - 2*floor(pt/16))}
+Rpt0 p0 pt0 1k
+Rpt1 p1 pt1 1k
+Rpt2 p2 pt2 1k
+Rpt3 p3 pt3 1k
+Vgain0 g0 0 {vdd*(gain - 2*floor(gain/2))}
+Vgain1 g1 0 {vdd*(floor(gain/2) - 2*floor(gain/4))}
+Vgain2 g2 0 {vdd*(floor(gain/4) - 2*floor(gain/8))}
+Vgain3 g3 0 {vdd*(floor(gain/8) - 2*floor(gain/16))}
+Rgain0 g0 gain0 1k
+Rgain1 g1 gain1 1k
+Rgain2 g2 gain2 1k
+Rgain3 g3 gain3 1k
+.ends codes
+
+* tester calibration: 1 pF driven through 50 Ohm with 10 ns edges
+* A step of q/1pF at time t0 puts q on the input.
+.subckt calibration in step=0.3204m t0=5u
+Vcal drive 0 PWL(0 0 {t0} 0 {t0+10n} {step})
+Rcal drive plate 50
+Ccal plate in 1p
+.ends calibration
+
+* BGO light pulse, 0.3 us decay
+* EXP gives charge peak*(td2 - td1 + 300n - 1n), so peak = charge/304n.
+.subckt scintillator in return charge=3.2044e-16 t0=5u
+Isignal return in EXP(0 {charge/304n} {t0} 1n {t0+5n} 300n)
+.ends scintillator

@@ -1,0 +1,41 @@
+* NONA pulse: 2000 e- BGO pulse at the middle codes
+.include $ROOT/cells/nona.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies and reference
+Vsupply vdd 0 {vdd}
+Vreference reference 0 {vref}
+Rreference reference vref 100
+
+* detector and signal
+Xdetector in vdd detector
+Xsignal in vdd scintillator charge=3.2044e-16 t0=5u
+
+* pins and load
+Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt=8 gain=8
+Rtest test 0 50
+Cload out 0 10p
+
+Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
+
+.control
+set num_threads=1
+save v(out)
+tran 10n 12u
+
+* baseline, peak and its time
+meas tran baseline AVG v(out) from=4u to=5u
+meas tran top MAX v(out) from=5u to=12u
+meas tran peak_time MAX_AT v(out) from=5u to=12u
+let peak_mv = (top - baseline)*1000
+let peaking_us = (peak_time - 5u)*1e6
+
+* a peak at the window's edge is no peak
+if peaking_us > 0.3 and peaking_us < 5
+  echo "peak_mv = $&peak_mv"
+  echo "peaking_us = $&peaking_us"
+else
+  echo "no peak inside the window"
+end
+.endc
+.end

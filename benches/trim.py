@@ -1,0 +1,50 @@
+"""Trim at 27 C and 3.3 V as the tester does, then measure the channel at the corner."""
+
+import sys
+
+from nona import spice, trim
+from nona.measure import MeasurementError
+
+CHARGE_E = 2000
+CHARGE_FC = CHARGE_E * spice.ELECTRON_CHARGE * 1e15
+
+
+def measure(corner, header, pt, gain, name):
+    time, voltage = spice.pulse(corner, header, pt, gain, CHARGE_E, "calibration", name)
+    amplitude, peaking = spice.height(time, voltage)
+    return amplitude / CHARGE_FC, peaking * 1e6
+
+
+def main():
+    corner = spice.Corner()
+    reading, codes = spice.tester_trim(corner, CHARGE_E)
+    print(f"tester reading {reading.amplitude_mv:.3f} mV, {reading.peaking_us:.4f} us; codes pt {codes.pt}, gain {codes.gain}")
+    header = corner.header_at()
+
+    # trimmed and centre codes at the corner
+    gain, peaking = measure(corner, header, codes.pt, codes.gain, "trimmed")
+    untrimmed, _ = measure(corner, header, trim.CENTRE, trim.CENTRE, "centre")
+    spice.figure("peaking_us", peaking)
+    spice.figure("gain_v_per_fc", gain)
+    spice.figure("gain_untrimmed_v_per_fc", untrimmed)
+    spice.figure("pt_code", codes.pt)
+    spice.figure("gain_code", codes.gain)
+
+    # code table at the corner's own temperature, nominal samples only
+    if corner.temp == 27 and not corner.seed:
+        for code in (0, 15):
+            table_gain, table_peaking = measure(corner, header, code, trim.CENTRE, f"pt{code}")
+            spice.figure(f"peaking_us_pt{code}", table_peaking)
+            spice.figure(f"gain_v_per_fc_pt{code}", table_gain)
+            table_gain, table_peaking = measure(corner, header, trim.CENTRE, code, f"gain{code}")
+            spice.figure(f"peaking_us_gain{code}", table_peaking)
+            spice.figure(f"gain_v_per_fc_gain{code}", table_gain)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasurementError, trim.TrimError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,210 @@
+* NONA bias generator
+
+* PMOS mirror unit, 1 uA at about 0.3 V overdrive
+.subckt bias_punit d g s b
+xm d g s b sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends bias_punit
+
+* core NMOS unit, weak to moderate inversion at 1 uA per two units
+.subckt bias_nunit d g s b
+xm d g s b sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends bias_nunit
+
+* divider NMOS unit
+.subckt bias_dunit d g s b
+xm d g s b sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends bias_dunit
+
+* reset-tail PMOS unit, about 1.4 nA each
+.subckt bias_runit d g s b
+xm d g s b sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends bias_runit
+
+* switched reset-tail unit, on when enable is low
+.subckt bias_rswitch gate enable vdd
+xunit drain gate vdd vdd bias_runit
+xswitch gate enable drain vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends bias_rswitch
+
+* code inverter
+.subckt bias_inverter in out vdd vss
+xp out in vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn out in vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends bias_inverter
+
+* one 5 uA output, two PTAT units and three CTAT units
+.subckt bias_output out ptat ctat vdd
+xp1 out ptat vdd vdd bias_punit
+xp2 out ptat vdd vdd bias_punit
+xc1 out ctat vdd vdd bias_punit
+xc2 out ctat vdd vdd bias_punit
+xc3 out ctat vdd vdd bias_punit
+.ends bias_output
+
+.subckt bias ibias_csa ibias_shaper ibias_follower ireset pt0 pt1 pt2 pt3 vdd vss
+
+* beta multiplier core, K = 8
+xtop1 diode ptat vdd vdd bias_punit
+xtop2 ptat ptat vdd vdd bias_punit
+xn1a diode diode vss vss bias_nunit
+xn1b diode diode vss vss bias_nunit
+xn2a ptat diode source vss bias_nunit
+xn2b ptat diode source vss bias_nunit
+xn2c ptat diode source vss bias_nunit
+xn2d ptat diode source vss bias_nunit
+xn2e ptat diode source vss bias_nunit
+xn2f ptat diode source vss bias_nunit
+xn2g ptat diode source vss bias_nunit
+xn2h ptat diode source vss bias_nunit
+xn2i ptat diode source vss bias_nunit
+xn2j ptat diode source vss bias_nunit
+xn2k ptat diode source vss bias_nunit
+xn2l ptat diode source vss bias_nunit
+xn2m ptat diode source vss bias_nunit
+xn2n ptat diode source vss bias_nunit
+xn2o ptat diode source vss bias_nunit
+xn2p ptat diode source vss bias_nunit
+
+* core resistor, about 73 kOhm for 1 uA
+xr1 source r1 vss rppd w=1u l=70u
+xr2 r1 r2 vss rppd w=1u l=70u
+xr3 r2 r3 vss rppd w=1u l=70u
+xr4 r3 vss vss rppd w=1u l=70u
+
+* start-up
+* The kick node rides up on the supply ramp through its capacitor and is
+* discharged once the core diode conducts, so nothing flows in steady state.
+xkick_cap kick vdd cap_cmim w=10u l=10u
+xkick ptat kick diode vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkick_clear kick diode vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Vgs over R branch
+* Each output takes two PTAT units and three of this CTAT current, which
+* cancels the core's temperature slope to within 1% from -40 to 85 C.
+xctat_feed sense ptat vdd vdd bias_punit
+xctat_sense sense vgs vss vss bias_nunit
+xctat_follow ctat sense vgs vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xctat_top1 ctat ctat vdd vdd bias_punit
+xctat_top2 ctat ctat vdd vdd bias_punit
+xctat_comp sense vss cap_cmim w=10u l=10u
+xrc1 vgs rc1 vss rppd w=0.5u l=68.5u
+xrc2 rc1 rc2 vss rppd w=0.5u l=68.5u
+xrc3 rc2 rc3 vss rppd w=0.5u l=68.5u
+xrc4 rc3 rc4 vss rppd w=0.5u l=68.5u
+xrc5 rc4 rc5 vss rppd w=0.5u l=68.5u
+xrc6 rc5 rc6 vss rppd w=0.5u l=68.5u
+xrc7 rc6 rc7 vss rppd w=0.5u l=68.5u
+xrc8 rc7 vss vss rppd w=0.5u l=68.5u
+
+* reference outputs
+xout_csa ibias_csa ptat ctat vdd bias_output
+xout_shaper ibias_shaper ptat ctat vdd bias_output
+xout_follower ibias_follower ptat ctat vdd bias_output
+
+* reset tail, first step 1/2
+xdiv_top1 div_mid ptat vdd vdd bias_punit
+xdiv_top2 div_in ptat div_mid vdd bias_punit
+
+* second step 2/15, about 67 nA
+xdiv_n1 div_in div_in vss vss bias_dunit
+xdiv_n2 div_in div_in vss vss bias_dunit
+xdiv_n3 div_in div_in vss vss bias_dunit
+xdiv_n4 div_in div_in vss vss bias_dunit
+xdiv_n5 div_in div_in vss vss bias_dunit
+xdiv_n6 div_in div_in vss vss bias_dunit
+xdiv_n7 div_in div_in vss vss bias_dunit
+xdiv_n8 div_in div_in vss vss bias_dunit
+xdiv_n9 div_in div_in vss vss bias_dunit
+xdiv_n10 div_in div_in vss vss bias_dunit
+xdiv_n11 div_in div_in vss vss bias_dunit
+xdiv_n12 div_in div_in vss vss bias_dunit
+xdiv_n13 div_in div_in vss vss bias_dunit
+xdiv_n14 div_in div_in vss vss bias_dunit
+xdiv_n15 div_in div_in vss vss bias_dunit
+xdiv_out1 tail div_in vss vss bias_dunit
+xdiv_out2 tail div_in vss vss bias_dunit
+
+* code inverters
+xinv0 pt0 pt0_low vdd vss bias_inverter
+xinv1 pt1 pt1_low vdd vss bias_inverter
+xinv2 pt2 pt2_low vdd vss bias_inverter
+xinv3 pt3 pt3_low vdd vss bias_inverter
+
+* tail diode, 35 fixed units plus 2 per pt step
+xfixed01 tail tail vdd vdd bias_runit
+xfixed02 tail tail vdd vdd bias_runit
+xfixed03 tail tail vdd vdd bias_runit
+xfixed04 tail tail vdd vdd bias_runit
+xfixed05 tail tail vdd vdd bias_runit
+xfixed06 tail tail vdd vdd bias_runit
+xfixed07 tail tail vdd vdd bias_runit
+xfixed08 tail tail vdd vdd bias_runit
+xfixed09 tail tail vdd vdd bias_runit
+xfixed10 tail tail vdd vdd bias_runit
+xfixed11 tail tail vdd vdd bias_runit
+xfixed12 tail tail vdd vdd bias_runit
+xfixed13 tail tail vdd vdd bias_runit
+xfixed14 tail tail vdd vdd bias_runit
+xfixed15 tail tail vdd vdd bias_runit
+xfixed16 tail tail vdd vdd bias_runit
+xfixed17 tail tail vdd vdd bias_runit
+xfixed18 tail tail vdd vdd bias_runit
+xfixed19 tail tail vdd vdd bias_runit
+xfixed20 tail tail vdd vdd bias_runit
+xfixed21 tail tail vdd vdd bias_runit
+xfixed22 tail tail vdd vdd bias_runit
+xfixed23 tail tail vdd vdd bias_runit
+xfixed24 tail tail vdd vdd bias_runit
+xfixed25 tail tail vdd vdd bias_runit
+xfixed26 tail tail vdd vdd bias_runit
+xfixed27 tail tail vdd vdd bias_runit
+xfixed28 tail tail vdd vdd bias_runit
+xfixed29 tail tail vdd vdd bias_runit
+xfixed30 tail tail vdd vdd bias_runit
+xfixed31 tail tail vdd vdd bias_runit
+xfixed32 tail tail vdd vdd bias_runit
+xfixed33 tail tail vdd vdd bias_runit
+xfixed34 tail tail vdd vdd bias_runit
+xfixed35 tail tail vdd vdd bias_runit
+
+xbit0a tail pt0_low vdd bias_rswitch
+xbit0b tail pt0_low vdd bias_rswitch
+
+xbit1a tail pt1_low vdd bias_rswitch
+xbit1b tail pt1_low vdd bias_rswitch
+xbit1c tail pt1_low vdd bias_rswitch
+xbit1d tail pt1_low vdd bias_rswitch
+
+xbit2a tail pt2_low vdd bias_rswitch
+xbit2b tail pt2_low vdd bias_rswitch
+xbit2c tail pt2_low vdd bias_rswitch
+xbit2d tail pt2_low vdd bias_rswitch
+xbit2e tail pt2_low vdd bias_rswitch
+xbit2f tail pt2_low vdd bias_rswitch
+xbit2g tail pt2_low vdd bias_rswitch
+xbit2h tail pt2_low vdd bias_rswitch
+
+xbit3a tail pt3_low vdd bias_rswitch
+xbit3b tail pt3_low vdd bias_rswitch
+xbit3c tail pt3_low vdd bias_rswitch
+xbit3d tail pt3_low vdd bias_rswitch
+xbit3e tail pt3_low vdd bias_rswitch
+xbit3f tail pt3_low vdd bias_rswitch
+xbit3g tail pt3_low vdd bias_rswitch
+xbit3h tail pt3_low vdd bias_rswitch
+xbit3i tail pt3_low vdd bias_rswitch
+xbit3j tail pt3_low vdd bias_rswitch
+xbit3k tail pt3_low vdd bias_rswitch
+xbit3l tail pt3_low vdd bias_rswitch
+xbit3m tail pt3_low vdd bias_rswitch
+xbit3n tail pt3_low vdd bias_rswitch
+xbit3o tail pt3_low vdd bias_rswitch
+xbit3p tail pt3_low vdd bias_rswitch
+
+* reset tail output, four units in series for a quarter
+xtail_out1 tail_s1 tail vdd vdd bias_runit
+xtail_out2 tail_s2 tail tail_s1 vdd bias_runit
+xtail_out3 tail_s3 tail tail_s2 vdd bias_runit
+xtail_out4 ireset tail tail_s3 vdd bias_runit
+
+.ends bias

@@ -1,0 +1,105 @@
+Design review
+=============
+
+Before design work the channel plan was reviewed by reviewers who had no part in it. They worked
+concrete cases through the plan by hand and reported only faults they could show. A second review
+of the plan added five more cases. Each row names the run in this project that covers the case.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R1
+     - A weak-inversion reset pair holds the 1 nA leakage at 85 C only by going out of balance,
+       so the csa output leaves its headroom and the decay follows the leakage.
+     - high
+     - A separate compensation transistor carries the leakage, held by a slow loop on its gate
+       capacitor and rated for 4 nA.
+     - ``csa`` bench prints the decay constant at 31 pA, 200 pA and 1 nA; ``gain`` and
+       ``peaking`` rows at 85 C.
+   * - R2
+     - With the network ordered buffer, Rs, Cs every trim switch sits near 2.2 V and stays off at
+       slow_cold, so pt moves only Rf.
+     - high
+     - The network is ordered buffer, Cs, Rs, switch, so every switch sits at the virtual ground
+       near vref.
+     - ``shaper`` bench prints both time constants at pt 0 and 15 and the switch on-resistance
+       at every corner.
+   * - R3
+     - A gain code on Cs alone moves the gain by half a step and moves the peak.
+     - high
+     - Binary-weighted Cs-Rs branches of equal time constant, gain range 0.82 to 1.18, pt range
+       0.70 to 1.30.
+     - ``trim`` bench prints gain and peaking at codes 0, 8 and 15; the trim procedure's tests.
+   * - R4
+     - Reference noise through the 330 uA bleed and load sinks, at a current gain near 60, puts
+       the white ENC near 600 to 800 e-.
+     - high
+     - The sink gates are low-passed below 5 kHz and the sinks degenerated.
+     - ``enc`` bench prints the share of the input transistor, the bleed and the load in the
+       output noise.
+   * - R5
+     - ngspice gives an independent current source no noise, so the leakage's shot noise would
+       be missing.
+     - medium
+     - The bench detector makes the shot noise with a noise-only branch.
+     - ``tests/test_shot_noise.py``: 48 e- at 200 pA and 1 us through a noiseless CR-RC.
+   * - R6
+     - The reset loop's phase margin had no bench.
+     - medium
+     - A second break between the csa output and the reset pair's sensing gate.
+     - ``loop`` bench prints ``reset_pm_deg`` at -40, 27 and 85 C.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - S1
+     - The 32 us filter on the sink gates keeps the preamplifier's 330 uA off for over 100 us
+       after a supply ramp, while a start-up measured at the bias outputs still passes.
+     - high
+     - A fast-charge path across each filter resistor that turns off once the gate has settled.
+       ``settle_us`` watches the channel's supply current, which the sinks dominate.
+     - ``startup`` bench at -40 C at every corner.
+   * - S2
+     - A strong-inversion reset pair at 1 nA needs a channel near 1 mm long, whose gate
+       capacitance makes it twenty times too slow for a 10 us decay.
+     - high
+     - The pair and its mirror run in weak inversion with short channels and a tail near 0.35 nA.
+     - ``csa`` bench decay constants; ``loop`` bench ``reset_pm_deg``.
+   * - S3
+     - The substrate capacitance of megohm rppd gain branches stretches their time constant, so
+       the gain steps are uneven and leave a gap near code 8.
+     - high
+     - The network runs at a quarter of the planned impedance, switched branches are built from
+       equal-length units, and every unit resistor is simulated as several segments.
+     - ``shaper`` bench prints the ratio of the peaks at gain codes 7 and 8.
+   * - S4
+     - The input transistor's source is at vdd while the bench detector returns to ground, so
+       supply noise enters as signal and the bench can't see it.
+     - high
+     - The detector's AC return is decoupled to vdd, and every bench connects it so. The port
+       table states the supply noise limit.
+     - Every channel bench; the supply noise limit is derived in the datasheet.
+   * - S5
+     - Unused gain branches switched to vref send signal current into a pin that is specified
+       to drive gates only.
+     - medium
+     - The Rs end of an unused branch is switched to vss. Cs blocks DC, so no current flows.
+     - ``shaper`` bench at gain codes 0 and 15.

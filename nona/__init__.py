@@ -1,0 +1,1 @@
+"""NONA channel: production trim procedure and the measurements of its testbenches."""

@@ -1,0 +1,143 @@
+"""Channel decks for the command testbenches, run through ngspice at a sign-off corner."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+EVENT_TIME = 5e-6
+EVENT_WINDOW = 7e-6
+ELECTRON_CHARGE = 1.602176634e-19
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed no usable result."""
+
+
+class Corner:
+    """The sign-off corner a command bench runs at, from the environment that signoff sets."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.name = environment["SIGNOFF_CORNER"]
+            self.header = pathlib.Path(environment["SIGNOFF_HEADER"]).read_text()
+            self.netlist = pathlib.Path(environment["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vref = float(environment["SIGNOFF_VREF"])
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing} is not set") from None
+        self.seed = environment.get("SIGNOFF_SEED", "")
+
+    def header_at(self, temp=None, vdd=None):
+        """The corner's header, with its temperature or supply replaced."""
+        lines = []
+        for line in self.header.splitlines():
+            if temp is not None and re.match(r"\s*\.temp\b", line, re.I):
+                line = f".temp {temp:g}"
+            if vdd is not None and re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
+                line = f".param vdd={vdd:g}"
+            lines.append(line)
+        text = "\n".join(lines)
+        if temp is not None and f".temp {temp:g}" not in text:
+            raise SimulationError("the corner header has no .temp line to replace")
+        if vdd is not None and f".param vdd={vdd:g}" not in text:
+            raise SimulationError("the corner header has no vdd parameter to replace")
+        return text
+
+
+def channel_deck(header, netlist, pt, gain, stimulus, analysis, rshot=1e18):
+    """A deck of the whole channel in its bench fixture."""
+    return f"""* NONA channel, pt {pt}, gain {gain}
+{header}
+.include {netlist}
+.include {ROOT / 'cells' / 'nona.spice'}
+.include {ROOT / 'benches' / 'fixture.spice'}
+
+Vsupply vdd 0 dc {{vdd}} ac 1
+Vreference reference 0 {{vref}}
+Rreference reference vref 100
+Xdetector in vdd detector rshot={rshot:.6g}
+Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt={pt} gain={gain}
+Rtest test 0 50
+Cload out 0 10p
+{stimulus}
+Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
+
+.control
+set num_threads=1
+{analysis}
+.endc
+.end
+"""
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode; the log stays beside it."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, timeout=900)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*error\b|fatal|aborted", text, re.I | re.M):
+        raise SimulationError(f"ngspice failed on {path}; see {log}")
+    return text
+
+
+def pulse(corner, header, pt, gain, charge_e, kind, name, stop=None):
+    """Time and output of one pulse: a tester step ('calibration') or a BGO pulse ('scintillator')."""
+    charge = charge_e * ELECTRON_CHARGE
+    if kind == "calibration":
+        stimulus = f"Xstimulus in calibration step={charge / 1e-12:.6g} t0={EVENT_TIME:g}"
+    elif kind == "scintillator":
+        stimulus = f"Xstimulus in vdd scintillator charge={charge:.6g} t0={EVENT_TIME:g}"
+    else:
+        raise ValueError(f"unknown stimulus {kind}")
+    stop = stop or EVENT_TIME + EVENT_WINDOW
+    table = f"{name}.data"
+    analysis = f"""save v(out)
+tran 10n {stop:g}
+wrdata {table} v(out)"""
+    run(channel_deck(header, corner.netlist, pt, gain, stimulus, analysis), corner.folder, name)
+    return read_table(corner.folder / table)
+
+
+def read_table(path):
+    try:
+        data = numpy.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"no waveform in {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] < 2 or data.shape[0] < 10:
+        raise SimulationError(f"waveform in {path} has too few points")
+    return data[:, 0], data[:, 1]
+
+
+def figure(name, value, digits=5):
+    """A figure as signoff reads it: one 'name = number' line."""
+    if not numpy.isfinite(value):
+        raise SimulationError(f"{name} is not a number")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def height(time, voltage):
+    from nona.measure import pulse_height
+    return pulse_height(time, voltage, EVENT_TIME, EVENT_WINDOW - 0.5e-6)
+
+
+def tester_trim(corner, charge_e=2000):
+    """Trim as the tester does: at 27 C and 3.3 V, at this corner's process and mismatch."""
+    from nona import trim
+
+    header = corner.header_at(temp=27, vdd=3.3)
+    time, voltage = pulse(corner, header, trim.CENTRE, trim.CENTRE, charge_e, "calibration", "tester")
+    amplitude, peaking = height(time, voltage)
+    reading = trim.Reading(amplitude_mv=amplitude * 1e3, peaking_us=peaking * 1e6, charge_e=charge_e)
+    return reading, trim.solve(reading)
