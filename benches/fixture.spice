@@ -45,3 +45,12 @@ Ccal plate in 1p
 .subckt scintillator in return charge=3.2044e-16 t0=5u
 Isignal return in EXP(0 {charge/304n} {t0} 1n {t0+5n} 300n)
 .ends scintillator
+
+* operating-point aid
+* ngspice's Newton iteration does not find the csa's operating point on its own: the input
+* node carries only nA and the leakage loop integrates. This bench transconductance pulls in
+* toward the point where the csa output equals vref, and it acts only in the operating point
+* (time 0), so every transient starts close and then settles on the transistors alone.
+.subckt operating_point_aid in amp vref gm=30n
+Baid vref in I={gm}*(v(amp) - v(vref))*(time < 1e-15 ? 1 : 0)
+.ends operating_point_aid

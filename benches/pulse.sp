@@ -16,6 +16,8 @@ Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt=8 gain=8
 Rtest test 0 50
 Cload out 0 10p
 
+Xaid in xdut.amp vref operating_point_aid
+
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
 .control
