@@ -13,6 +13,7 @@ from nona.measure import (MeasurementError, band_rms, detector_leakage, equivale
 
 CHARGE_E = 2000
 BASELINE_TOLERANCE = 5e-3
+AID_WINDOW = 20e-3
 
 # white supply noise that alone would add this much ENC sets the port table's limit
 SUPPLY_NOISE_ENC = 100
@@ -38,9 +39,12 @@ def main():
 
     # noise with the leakage's shot noise
     rshot = shot_noise_resistance(detector_leakage(corner.temp), corner.temp)
-    analysis = """noise v(out) Vnoiseinput dec 20 100 100meg 1
+    analysis = """op
 let operating_out = v(out)
+let operating_offset = v(xdut.amp) - v(vref)
 echo "result operating_out $&operating_out"
+echo "result operating_offset $&operating_offset"
+noise v(out) Vnoiseinput dec 20 100 100meg 1
 setplot noise2
 let total = onoise_total
 echo "result onoise_total $&total"
@@ -53,9 +57,13 @@ wrdata supply.data mag(v(out))"""
     results = dict(re.findall(r"^result (\S+) (\S+)$", log, re.M))
     try:
         operating_out = float(results["operating_out"])
+        operating_offset = float(results["operating_offset"])
         noise = float(results["onoise_total"])
     except (KeyError, ValueError):
         raise spice.SimulationError("the noise run printed no total") from None
+    if abs(operating_offset) >= AID_WINDOW:
+        raise spice.SimulationError(
+            f"the csa output sits {operating_offset * 1e3:.1f} mV from vref, where the operating-point aid still acts")
     if abs(operating_out - baseline) > BASELINE_TOLERANCE:
         raise spice.SimulationError(
             f".noise operating point {operating_out:.4f} V differs from the transient's {baseline:.4f} V")
@@ -75,8 +83,9 @@ wrdata supply.data mag(v(out))"""
     for label, device in CONTRIBUTORS.items():
         values = [float(v) for name, v in re.findall(r"^(\S+)\s*=\s*(\S+)$", contributions, re.M)
                   if device in name.lower() and "onoise" in name.lower()]
-        if values:
-            spice.figure(f"share_{label}_pct", sum(values) / noise**2 * 100)
+        if not values:
+            raise spice.SimulationError(f"the noise summary has no entry for {device}")
+        spice.figure(f"share_{label}_pct", sum(values) / noise**2 * 100)
     return 0
 
 

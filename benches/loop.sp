@@ -23,6 +23,7 @@ Xprobe1 amp1 feedback1 probe
 Xchannel1 in1 0 out1 vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0
 + amp1 feedback1 amp1 shaped1 shaped1 channel
 Cload1 out1 0 10p
+Xaid1 in1 amp1 vref operating_point_aid
 
 * reset loop, opened between the csa output and the reset pair's gate
 Xdetector2 in2 vdd detector
@@ -30,6 +31,7 @@ Xprobe2 amp2 sense2 probe
 Xchannel2 in2 0 out2 vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0
 + amp2 amp2 sense2 shaped2 shaped2 channel
 Cload2 out2 0 10p
+Xaid2 in2 amp2 vref operating_point_aid
 
 * shaper loop, opened between its output and Rf, Cf2
 Xdetector3 in3 vdd detector
@@ -37,6 +39,7 @@ Xprobe3 shaped3 feedback3 probe
 Xchannel3 in3 0 out3 vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0
 + amp3 amp3 amp3 shaped3 feedback3 channel
 Cload3 out3 0 10p
+Xaid3 in3 amp3 vref operating_point_aid
 
 .control
 set num_threads=1

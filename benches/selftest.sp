@@ -19,6 +19,7 @@ Rtest testdrive test 50
 Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt=8 gain=8
 Cload out 0 10p
 
+Xaid in xdut.amp vref operating_point_aid
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
 .control

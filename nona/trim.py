@@ -2,9 +2,9 @@
 
 The tester injects a known charge through its calibration capacitor with both codes at the
 centre, reads the output's height and peaking time, and this procedure returns the two codes.
-The peaking-time code scales every shaping resistor by 0.70 + 0.04 * pt, and the gain code
-switches Cs-Rs branches worth 0.808 + 0.024 * gain of the network, so each code is solved
-from its own reading. The tables can be replaced by characterised ones.
+The peaking-time code scales every shaping resistor and the gain code switches Cs-Rs branches
+of equal time constant, so each code is solved from its own reading. The two tables give the
+peak and the gain of each code relative to the centre code.
 """
 
 import argparse
@@ -27,12 +27,16 @@ PEAKING_RANGE_US = (0.4, 2.5)
 CHARGE_RANGE_E = (100.0, 20000.0)
 
 
-def design_peaking_scale(code):
-    return 0.70 + 0.04 * code
+# code tables, relative to code 8
+# Fitted through codes 0, 8 and 15 of the trim bench's code table at the typical corner. The
+# peak moves less than the resistors (0.70 to 1.30) because the reset decay and the csa's rise
+# add a part that the pt code does not scale.
+def peaking_scale(code):
+    return 0.75703 + 0.027562 * code + 0.000351 * code * code
 
 
-def design_gain_scale(code):
-    return 0.808 + 0.024 * code
+def gain_scale(code):
+    return 0.81675 + 0.022729 * code
 
 
 class TrimError(ValueError):
@@ -76,7 +80,7 @@ def _nearest(target, centre_value, scale):
     return code, predicted[code]
 
 
-def solve(reading, peaking_scale=design_peaking_scale, gain_scale=design_gain_scale,
+def solve(reading, peaking_scale=peaking_scale, gain_scale=gain_scale,
           peaking_tolerance=0.06, gain_tolerance=0.03):
     """Both codes from a reading taken at the centre codes.
 

@@ -22,14 +22,14 @@ def test_nominal_die_keeps_centre_codes():
 
 @pytest.mark.parametrize("pt", range(16))
 def test_known_time_constant_gives_its_code(pt):
-    # a die that needs code pt reads peaking scale(8)/scale(pt) at the centre
-    factor = trim.design_peaking_scale(8) / trim.design_peaking_scale(pt)
+    # a die that needs code pt reads scale(8)/scale(pt) at the centre
+    factor = trim.peaking_scale(8) / trim.peaking_scale(pt)
     assert trim.solve(synthetic_reading(1.0, factor)).pt == pt
 
 
 @pytest.mark.parametrize("gain", range(16))
 def test_known_gain_gives_its_code(gain):
-    factor = trim.design_gain_scale(8) / trim.design_gain_scale(gain)
+    factor = trim.gain_scale(8) / trim.gain_scale(gain)
     assert trim.solve(synthetic_reading(factor, 1.0)).gain == gain
 
 
@@ -97,3 +97,17 @@ def test_command_line(capsys):
     assert lines[0].startswith("pt,gain")
     assert lines[1].startswith("8,8,")
     assert trim.main([str(CASES / "readings_garbled.csv")]) == 1
+
+
+def test_tables_follow_the_simulated_code_table():
+    # codes 0, 8 and 15 as the trim bench printed them at tt, 27 C
+    rows = (CASES / "code_table_tt.csv").read_text().split()[1:]
+    table = {}
+    for row in rows:
+        kind, code, peaking, gain = row.split(",")
+        table[kind, int(code)] = float(peaking), float(gain)
+    for code in (0, 15):
+        peaking_ratio = table["pt", code][0] / table["pt", 8][0]
+        gain_ratio = table["gain", code][1] / table["gain", 8][1]
+        assert trim.peaking_scale(code) / trim.peaking_scale(8) == pytest.approx(peaking_ratio, rel=0.005)
+        assert trim.gain_scale(code) / trim.gain_scale(8) == pytest.approx(gain_ratio, rel=0.005)
