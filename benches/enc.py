@@ -13,16 +13,15 @@ from nona.measure import (MeasurementError, band_rms, detector_leakage, equivale
 
 CHARGE_E = 2000
 BASELINE_TOLERANCE = 5e-3
-AID_WINDOW = 20e-3
 
 # white supply noise that alone would add this much ENC sets the port table's limit
 SUPPLY_NOISE_ENC = 100
 
 # devices whose share of the output noise is printed
 CONTRIBUTORS = {
-    "input": "xcsa.xinput",
-    "bleed": "xcsa.xbleed",
-    "load": "xcsa.xload",
+    "input": "xchannel.xcsa.xmin.",
+    "bleed": "xchannel.xcsa.xmbleed.",
+    "load": "xchannel.xcsa.xmload.",
 }
 
 
@@ -61,7 +60,7 @@ wrdata supply.data mag(v(out))"""
         noise = float(results["onoise_total"])
     except (KeyError, ValueError):
         raise spice.SimulationError("the noise run printed no total") from None
-    if abs(operating_offset) >= AID_WINDOW:
+    if not abs(operating_offset) < spice.AID_WINDOW:
         raise spice.SimulationError(
             f"the csa output sits {operating_offset * 1e3:.1f} mV from vref, where the operating-point aid still acts")
     if abs(operating_out - baseline) > BASELINE_TOLERANCE:
@@ -79,13 +78,20 @@ wrdata supply.data mag(v(out))"""
     spice.figure("supply_noise_limit_nv", limit * 1e9)
 
     # shares of the csa's input, bleed and load devices
+    # The per-device totals of the OSDI devices come on a scale of their own, so each share is
+    # taken against the sum over all devices and not against onoise_total.
     contributions = (corner.folder / "contributions.txt").read_text()
+    devices = {name: float(value) for name, value in
+               re.findall(r"^onoise_total_n\.(\S+?)\s*=\s*(\S+)$", contributions, re.M)
+               if not re.search(r"_(flicker|ib[ds]|idid\w*|ig\w+)$", name)}
+    whole = sum(devices.values())
+    if not devices or not whole > 0:
+        raise spice.SimulationError("the noise summary lists no devices")
     for label, device in CONTRIBUTORS.items():
-        values = [float(v) for name, v in re.findall(r"^(\S+)\s*=\s*(\S+)$", contributions, re.M)
-                  if device in name.lower() and "onoise" in name.lower()]
+        values = [value for name, value in devices.items() if device in name.lower()]
         if not values:
             raise spice.SimulationError(f"the noise summary has no entry for {device}")
-        spice.figure(f"share_{label}_pct", sum(values) / noise**2 * 100)
+        spice.figure(f"share_{label}_pct", sum(values) / whole * 100)
     return 0
 
 

@@ -49,10 +49,10 @@ Isignal return in EXP(0 {charge/304n} {t0} 1n {t0+5n} 300n)
 * operating-point aid
 * ngspice's Newton iteration does not find the csa's operating point on its own: the input
 * node carries only nA and the leakage loop integrates. This bench transconductance pulls in
-* toward the point where the csa output is within 20 mV of vref. Inside that window it is
-* zero with a zero slope, so the operating point, the .ac and the .noise are the transistors'
-* alone, and the time term switches it off for every transient.
-.subckt operating_point_aid in amp vref gm=30n window=20m
-Baid vref in I={gm}*(max(v(amp) - v(vref) - {window}, 0) + min(v(amp) - v(vref) + {window}, 0))
+* toward the point where the csa output is near vref. It grows as the cube of the offset
+* inside 20 mV (a smooth dead zone, which Newton needs at -40 C), so at the operating point its
+* current and slope are under 1 fA and 0.1 nS, and the time term switches it off in transients.
+.subckt operating_point_aid in amp vref gm=300n window=20m
+Baid vref in I={gm}*(v(amp) - v(vref) - {window}*tanh((v(amp) - v(vref))/{window}))
 + * (time < 1e-15 ? 1 : 0)
 .ends operating_point_aid

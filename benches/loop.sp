@@ -43,7 +43,16 @@ Xaid3 in3 amp3 vref operating_point_aid
 
 .control
 set num_threads=1
-save v(amp1) v(feedback1) i(v.xprobe1.vprobe) v(amp2) v(sense2) i(v.xprobe2.vprobe) v(shaped3) v(feedback3) i(v.xprobe3.vprobe)
+save v(vref) v(amp1) v(feedback1) i(v.xprobe1.vprobe) v(amp2) v(sense2) i(v.xprobe2.vprobe) v(shaped3) v(feedback3) i(v.xprobe3.vprobe)
+
+* operating point, with the aid at rest
+op
+let offset = max(max(abs(v(amp1) - v(vref)), abs(v(amp2) - v(vref))), abs(v(amp3) - v(vref)))
+let settled = offset < 20m
+if settled = 0
+  echo "the csa outputs sit away from vref at the operating point, so no margins"
+  quit 1
+end
 
 * voltage injection
 ac dec 20 10 1g

@@ -22,8 +22,17 @@ Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(xdut.amp) v(vref)
 tran 10n 12u
+
+* operating point reached, baseline still
+let offset = abs(v(xdut.amp)[0] - v(vref)[0])
+meas tran early AVG v(out) from=3u to=4u
+meas tran late AVG v(out) from=4u to=5u
+if offset > 20m or abs(late - early) > 0.5m
+  echo "the channel is not at its operating point before the pulse"
+  quit 1
+end
 
 * baseline, peak and its time
 meas tran baseline AVG v(out) from=4u to=5u

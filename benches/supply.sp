@@ -1,40 +1,36 @@
-NONA channel supply current
-
-* supply ramp, then 50 us of settling
-vsup vdd 0 pwl(0 0 10u {vdd})
-
-* detector, 10 pF and leakage
-cdet in vdd 10p
-bleak 0 in i = 200p * pow(5, (temper - 27) / 58)
-
-* bench pins
-vvref vref_source 0 {vref}
-rvref vref_source vref 100
-rtest test 0 50
-cout out 0 10p
-
-* codes pt = 8, gain = 8
-rpt0 pt0 0 1k
-rpt1 pt1 0 1k
-rpt2 pt2 0 1k
-rpt3 pt3 vdd 1k
-rgain0 gain0 0 1k
-rgain1 gain1 0 1k
-rgain2 gain2 0 1k
-rgain3 gain3 vdd 1k
-
+* NONA supply current at the middle codes
 .include $ROOT/cells/nona.spice
-Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd vss nona
-vground vss 0 0
+.include $ROOT/benches/fixture.spice
+
+* supplies and reference
+Vsupply vdd 0 {vdd}
+Vreference reference 0 {vref}
+Rreference reference vref 100
+
+* detector, pins and load
+Xdetector in vdd detector
+Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt=8 gain=8
+Rtest test 0 50
+Cload out 0 10p
+Xaid in xdut.amp vref operating_point_aid
+
+Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
 .control
 set num_threads=1
-save i(vsup)
-tran 20n 70u 0 200n
-meas tran isup avg i(vsup) from=60u to=70u
-if isup < 0
-  let ma = -isup * 1e3
-  echo "idd_ma = $&ma"
+save i(vsupply) v(xdut.amp) v(vref)
+tran 20n 20u
+
+* idle current, steady over the last 10 us
+let offset = abs(v(xdut.amp)[0] - v(vref)[0])
+meas tran early AVG i(vsupply) from=10u to=15u
+meas tran late AVG i(vsupply) from=15u to=20u
+if offset < 20m and abs(late/early - 1) < 0.005 and late < 0
+  let idd_ma = -late*1e3
+  echo "idd_ma = $&idd_ma"
+else
+  echo "the supply current is not steady at the operating point"
+  quit 1
 end
 .endc
 .end

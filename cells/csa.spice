@@ -54,10 +54,22 @@ XMlref lref lref slref vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u
 XRlref slref vss vss rppd w=0.5u l=57.4u
 
 * cascode bias, 0.3 V for the input drain
-XMcsink vcp ibias scsink vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcsink vcp_raw ibias scsink vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRcsink scsink vss vss rppd w=0.5u l=384.3u
 XRcshift vdd creplica vss rppd w=0.5u l=115.1u
-XMcreplica vcp vcp creplica vdd sg13_hv_pmos w=6.7u l=0.5u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u
+XMcreplica vcp_raw vcp_raw creplica vdd sg13_hv_pmos w=6.7u l=0.5u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u
+
+* cascode and buffer gate filters, 1 MOhm and 9 pF
+* Bias noise on the cascode gate reaches the input through the input transistor's drain, and
+* on the buffer's source it adds straight to the shaper's input, so both gates sit behind 18 kHz.
+XRcascodefilter vcp_raw vcp vss rppd w=0.5u l=1923u
+XCcascode1 vss vcp vss vss sg13_hv_nmos w=100u l=10u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
+XCcascode2 vss vcp vss vss sg13_hv_nmos w=100u l=10u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
+XCcascode3 vss vcp vss vss sg13_hv_nmos w=100u l=10u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
+XRbufferfilter vbp vbp_filtered vss rppd w=0.5u l=1923u
+XCbuffer1 vdd vbp_filtered vdd vdd sg13_hv_pmos w=100u l=10u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
+XCbuffer2 vdd vbp_filtered vdd vdd sg13_hv_pmos w=100u l=10u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
+XCbuffer3 vdd vbp_filtered vdd vdd sg13_hv_pmos w=100u l=10u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
 
 * bleed gate filter, 1.5 MOhm and 30 pF
 * The 5 uA reference sees a current gain of 60, so its noise must stay below 5 kHz.
@@ -92,7 +104,7 @@ XMcasp amp vcp n1 vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=80.68u
 * nmos cascode with booster
 XMcasn amp vcg n2 vss sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMboost vcg n2 vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMboostload vcg vbp vdd vdd sg13_hv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMboostload vcg vbp_filtered vdd vdd sg13_hv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * load sink, 6 load units, 30 uA
 XMload n2 vload sload vss sg13_hv_nmos w=30u l=1u ng=3 as=10.2p ad=10.2p ps=60.68u pd=60.68u
@@ -154,6 +166,6 @@ XChold2 vcomp vss cap_cmim w=25.8u l=25.8u
 
 * buffer, 40 uA, own n-well
 XMbuf vss fb buf buf sg13_hv_pmos w=100u l=0.5u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
-XMbufsrc buf vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMbufsrc buf vbp_filtered vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
 .ends csa

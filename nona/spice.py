@@ -12,6 +12,10 @@ EVENT_TIME = 5e-6
 EVENT_WINDOW = 7e-6
 ELECTRON_CHARGE = 1.602176634e-19
 
+# the operating-point aid's window, and the drift allowed over the microsecond before an event
+AID_WINDOW = 20e-3
+BASELINE_DRIFT = 0.5e-3
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed no usable result."""
@@ -104,11 +108,31 @@ def pulse(corner, header, pt, gain, charge_e, kind, name, stop=None):
         raise ValueError(f"unknown stimulus {kind}")
     stop = stop or EVENT_TIME + EVENT_WINDOW
     table = f"{name}.data"
-    analysis = f"""save v(out)
+    analysis = f"""save v(out) v(xdut.amp) v(vref)
 tran 10n {stop:g}
+let offset = v(xdut.amp)[0] - v(vref)[0]
+echo "result offset $&offset"
 wrdata {table} v(out)"""
-    run(channel_deck(header, corner.netlist, pt, gain, stimulus, analysis), corner.folder, name)
-    return read_table(corner.folder / table)
+    log = run(channel_deck(header, corner.netlist, pt, gain, stimulus, analysis), corner.folder, name)
+    time, voltage = read_table(corner.folder / table)
+    check_operating_point(log, time, voltage, name)
+    return time, voltage
+
+
+def check_operating_point(log, time, voltage, name):
+    """The csa output starts near vref and the output is still before the event."""
+    found = re.search(r"^result offset (\S+)$", log, re.M)
+    if not found:
+        raise SimulationError(f"{name}: the run printed no operating point")
+    offset = float(found.group(1))
+    if not abs(offset) < AID_WINDOW:
+        raise SimulationError(f"{name}: the csa output starts {offset * 1e3:.1f} mV from vref")
+    early = voltage[(time >= EVENT_TIME - 2e-6) & (time < EVENT_TIME - 1e-6)]
+    late = voltage[(time >= EVENT_TIME - 1e-6) & (time < EVENT_TIME)]
+    if len(early) < 5 or len(late) < 5:
+        raise SimulationError(f"{name}: too few points before the event")
+    if abs(late.mean() - early.mean()) > BASELINE_DRIFT:
+        raise SimulationError(f"{name}: the output still drifts before the event")
 
 
 def read_table(path):
