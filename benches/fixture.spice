@@ -48,11 +48,14 @@ Isignal return in EXP(0 {charge/304n} {t0} 1n {t0+5n} 300n)
 
 * operating-point aid
 * ngspice's Newton iteration does not find the csa's operating point on its own: the input
-* node carries only nA and the leakage loop integrates. This bench transconductance pulls in
-* toward the point where the csa output is near vref. It grows as the cube of the offset
-* inside 20 mV (a smooth dead zone, which Newton needs at -40 C), so at the operating point its
-* current and slope are under 1 fA and 0.1 nS, and the time term switches it off in transients.
-.subckt operating_point_aid in amp vref gm=300n window=20m
-Baid vref in I={gm}*(v(amp) - v(vref) - {window}*tanh((v(amp) - v(vref))/{window}))
-+ * (time < 1e-15 ? 1 : 0)
+* node carries only pA to nA and the leakage loop integrates. This bench transconductance
+* pulls in toward the point where the csa output is within 100 mV of vref, which leaves room
+* for the leakage loop's offset. Inside that window it is a smooth dead zone, under 4 pA
+* within 70 mV and under 10 fA within 40 mV, so the operating point,
+* .ac and .noise are the transistors' alone. Its gate source drops to zero 1 ns into a
+* transient.
+.subckt operating_point_aid in amp vref gm=300n window=100m edge=5m
+Vgate gate 0 PWL(0 1 1n 0)
+Baid vref in I={gm}*{edge}*(ln(1 + exp((v(amp) - v(vref) - {window})/{edge}))
++ - ln(1 + exp((v(vref) - v(amp) - {window})/{edge})))*v(gate)
 .ends operating_point_aid

@@ -12,8 +12,9 @@ EVENT_TIME = 5e-6
 EVENT_WINDOW = 7e-6
 ELECTRON_CHARGE = 1.602176634e-19
 
-# the operating-point aid's window, and the drift allowed over the microsecond before an event
-AID_WINDOW = 20e-3
+# largest csa output offset at which the operating-point aid is negligible, and the drift
+# allowed over the microsecond before an event
+AID_WINDOW = 70e-3
 BASELINE_DRIFT = 0.5e-3
 
 
@@ -54,6 +55,41 @@ class Corner:
         return text
 
 
+OPERATING_POINT = """* operating point
+* Newton's success on this circuit turns on small changes, so we retry with other aid and
+* gmin settings until the csa output sits inside the aid's dead zone.
+set gmin_now = 1e-15
+let attempt = 1
+let offset = 1
+while attempt <= 4
+  if attempt = 2
+    alterparam aid_gm=1u
+  end
+  if attempt = 3
+    alterparam aid_gm=3u
+    set gmin_now = 1e-12
+  end
+  if attempt = 4
+    alterparam aid_gm=100n
+  end
+  if attempt > 1
+    reset
+  end
+  option gmin=$gmin_now
+  op
+  let offset = abs(v(xdut.amp) - v(vref))
+  if offset < 70m
+    break
+  end
+  let attempt = attempt + 1
+end
+if offset > 70m
+  echo "no operating point with the csa output near vref"
+  quit 1
+end
+"""
+
+
 def channel_deck(header, netlist, pt, gain, stimulus, analysis, rshot=1e18):
     """A deck of the whole channel in its bench fixture."""
     return f"""* NONA channel, pt {pt}, gain {gain}
@@ -70,11 +106,13 @@ Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt={pt} gain={gain}
 Rtest test 0 50
 Cload out 0 10p
 {stimulus}
-Xaid in xdut.amp vref operating_point_aid
+Xaid in xdut.amp vref operating_point_aid gm={{aid_gm}}
+.param aid_gm=300n
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
 .control
 set num_threads=1
+{OPERATING_POINT}
 {analysis}
 .endc
 .end
@@ -92,7 +130,11 @@ def run(deck, folder, name):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, timeout=900)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*error\b|fatal|aborted", text, re.I | re.M):
+    # a failed attempt of the operating-point ladder is not fatal, the ladder's own check is
+    fatal = [line for line in text.splitlines()
+             if re.search(r"^\s*error\b|fatal|aborted", line, re.I)
+             and not re.search(r"transient op failed|operating point could not be simulated", line, re.I)]
+    if result.returncode != 0 or fatal:
         raise SimulationError(f"ngspice failed on {path}; see {log}")
     return text
 

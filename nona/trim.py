@@ -32,11 +32,17 @@ CHARGE_RANGE_E = (100.0, 20000.0)
 # peak moves less than the resistors (0.70 to 1.30) because the reset decay and the csa's rise
 # add a part that the pt code does not scale.
 def peaking_scale(code):
-    return 0.75703 + 0.027562 * code + 0.000351 * code * code
+    return 0.74960 + 0.029588 * code + 0.000214 * code * code
 
 
 def gain_scale(code):
-    return 0.81675 + 0.022729 * code
+    return 0.81690 + 0.022718 * code
+
+
+# The pt code also moves the gain a little, because a shorter shaping time loses more to
+# the reset decay. The gain code is solved after the pt code, from the gain it leaves.
+def peaking_code_gain(code):
+    return 0.96237 + 0.0066185 * code - 0.00023932 * code * code
 
 
 class TrimError(ValueError):
@@ -81,7 +87,7 @@ def _nearest(target, centre_value, scale):
 
 
 def solve(reading, peaking_scale=peaking_scale, gain_scale=gain_scale,
-          peaking_tolerance=0.06, gain_tolerance=0.03):
+          peaking_code_gain=peaking_code_gain, peaking_tolerance=0.06, gain_tolerance=0.03):
     """Both codes from a reading taken at the centre codes.
 
     A die whose best code still misses the target by more than the tolerance is refused, because
@@ -96,7 +102,8 @@ def solve(reading, peaking_scale=peaking_scale, gain_scale=gain_scale,
         raise TrimError(f"peaking time {reading.peaking_us} us lies outside the trim range")
 
     # gain
-    gain, gain_value = _nearest(TARGET_GAIN_V_PER_FC, reading.gain_v_per_fc, gain_scale)
+    centre_gain = reading.gain_v_per_fc * peaking_code_gain(pt) / peaking_code_gain(CENTRE)
+    gain, gain_value = _nearest(TARGET_GAIN_V_PER_FC, centre_gain, gain_scale)
     if abs(gain_value / TARGET_GAIN_V_PER_FC - 1) > gain_tolerance:
         raise TrimError(f"gain {reading.gain_v_per_fc:.4f} V/fC lies outside the trim range")
 

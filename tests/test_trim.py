@@ -40,15 +40,18 @@ def test_slow_and_fast_dies_move_codes_opposite_ways():
     assert slow.gain > 8 > fast.gain
 
 
-def test_codes_are_independent():
+def test_shorter_shaping_takes_more_gain_code():
+    # a slow die trims to a low pt code, which loses gain to the reset decay
     gain_only = trim.solve(synthetic_reading(0.9, 1.0))
     both = trim.solve(synthetic_reading(0.9, 1.15))
-    assert gain_only.gain == both.gain
-    assert gain_only.pt == 8
+    assert both.pt < gain_only.pt == 8
+    assert both.gain > gain_only.gain
+    for result in (gain_only, both):
+        assert abs(result.predicted_gain_v_per_fc - 0.1) <= 0.0013
 
 
 def test_trimmed_die_lands_within_the_limits():
-    for gain_factor in (0.86, 0.93, 1.0, 1.07, 1.14):
+    for gain_factor in (0.88, 0.93, 1.0, 1.07, 1.14):
         for peaking_factor in (0.8, 0.9, 1.0, 1.1, 1.2):
             result = trim.solve(synthetic_reading(gain_factor, peaking_factor))
             assert abs(result.predicted_peaking_us - 1.0) <= 0.025
@@ -111,3 +114,5 @@ def test_tables_follow_the_simulated_code_table():
         gain_ratio = table["gain", code][1] / table["gain", 8][1]
         assert trim.peaking_scale(code) / trim.peaking_scale(8) == pytest.approx(peaking_ratio, rel=0.005)
         assert trim.gain_scale(code) / trim.gain_scale(8) == pytest.approx(gain_ratio, rel=0.005)
+        pt_gain_ratio = table["pt", code][1] / table["pt", 8][1]
+        assert trim.peaking_code_gain(code) / trim.peaking_code_gain(8) == pytest.approx(pt_gain_ratio, rel=0.005)

@@ -8,6 +8,12 @@ We then scaled the tail to 0.8 of the reference (diode 1.25u/4u) and doubled the
 
 ## Operating point
 
-ngspice finds no direct operating point once the reset loops run at their sub-nA currents (gmin and source stepping both fail, and the transient op stops long before the slow loop settles). With a 35 nA tail it converges, so the csa bench walks the tail down with a dc sweep and starts its transient from the last point through .ic. The same trick does not carry over to .ac and .noise, since neither honours .ic and nodesets from the sweep still failed, so the loop bench gives no margins yet and the noise bench is not written.
+ngspice finds no direct operating point of the channel (gmin and source stepping both fail), and its fallback, a short transient, stops with `in` above vdd and the sink filters half charged. The benches then measured a dead channel, for example a 1055 mV "peak" in the first pulse run at tt.
 
-The fast-charge comparators across the two gate filters also break the operating point on their own, even with the loops open. They are left out of the csa for now (the helper subcircuits stay in the file), so the sinks' start-up time is not met and not measured.
+We found three things that work together. A bench transconductance from the csa output back into `in` (the operating-point aid in the bench fixture) lets Newton converge, and with a smooth dead zone of 100 mV it carries under 10 fA at the solution, so the point is the transistors' own. A gmin of 1e-15 S is needed at -40 C, where the leakage and the reset tail are tens of pA and the default 1 pS on every junction distorts them. Even so, convergence turns on small changes (pt code 0 at 27 C failed where code 8 passed), so every bench retries with three other aid and gmin settings until the csa output sits inside the dead zone, and fails if none does. Every bench then checks that the output does not drift in the microsecond before its event.
+
+The fast-charge comparators across the two gate filters also broke the operating point on their own, before the aid existed. They are left out of the csa for now (the helper subcircuits stay in the file).
+
+## Noise from the bias network
+
+The first enc run at tt gave 421 e- (enc bench, tt, 27 C), over the 300 e- limit. The noise summary put two thirds of the output noise in the bias block and most of the rest in the csa's own bias branches (the cascode replica, its resistors and the reference diode). Only the bleed and load gates were filtered, while the PMOS cascode gate and the buffer's current source took the bias noise straight. Noise on the cascode gate moves the input transistor's drain, and noise in the buffer's current adds directly to the shaper's input. We put both gates behind 1 MOhm and 9 pF (18 kHz). The enc bench then gave 189 e- at 27 C and 246 e- at 85 C at tt, which meets the limit and the 200 e- stretch row at tt.

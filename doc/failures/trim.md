@@ -1,0 +1,11 @@
+# Trim procedure, recorded attempts
+
+## Code tables
+
+The first procedure scaled the peaking time by the resistor ratio of each pt code, 0.70 + 0.04 pt, and the gain by the branch ratio, 0.808 + 0.024 gain. The trim bench at tt picked pt 5 and gave 1.0615 us after trim at 27 C, outside the 0.94 to 1.06 us row, and 1.098 us at 85 C.
+
+The peak moves less than the resistors, because the reset decay and the csa's rise add a part that the pt code does not scale. The trim bench's code table at tt gave 0.866 us at pt 0, 1.144 us at pt 8 and 1.430 us at pt 15, a span of 0.757 to 1.249 of the centre instead of 0.686 to 1.275. The gain table gave 0.817 to 1.158 of the centre. We now fit both tables through codes 0, 8 and 15 of that run, and a test holds the fitted tables to the simulated ones within 0.5%. With them the same die picks pt 4.
+
+## Gain lost to the pt code
+
+With the fitted tables the trim bench at tt gave 1.018 us and 0.0972 V/fC after trim at 27 C, and 0.0959 V/fC at 85 C, under the 0.097 V/fC row. The die had kept gain code 8 while pt went from 8 to 4, and the code table shows that pt 0 loses 3.8% of the gain (pt 15 gains 0.8%). A shorter shaping time loses more to the reset decay, so the two codes are not independent. The procedure now solves pt first and then the gain code from the gain that pt leaves, with a third table fitted to the same run. The coefficients of all three tables come from the trim bench at tt (codes 0, 8 and 15 at 27 C and 3.3 V) and the test data in the code table case is that run's.
