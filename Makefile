@@ -5,7 +5,7 @@ BENCH ?= pulse
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim test signoff pending plots
+.PHONY: sim test signoff pending
 
 # one bench at one corner, while designing
 sim:
@@ -23,7 +23,3 @@ signoff:
 
 pending:
 	@cat signoff/pending
-
-# datasheet plots from the last sign-off run's folders
-plots:
-	$(PYTHON) doc/plots.py

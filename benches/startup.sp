@@ -29,48 +29,62 @@ vground vss 0 0
 
 .control
 set num_threads=1
-save i(vsup) v(xdut.xchannel.ibias_csa) v(xdut.xchannel.ireset) v(xdut.xchannel.xcsa.vbleed) v(xdut.xchannel.xcsa.vload) v(xdut.xchannel.xcsa.sbleed) v(xdut.xchannel.xcsa.sload) @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xtail_out4.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
-tran 20n 150u 0 200n
+save i(vsup) v(vref) v(xdut.amp) v(xdut.xchannel.xcsa.sbleed) v(xdut.xchannel.xcsa.sload)
++ @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
+
+* The input node rides up with the supply and only the sub-nA reset and leakage loops
+* bring it back, so the run is long and its steps are coarse once the ramp is over.
+tran 100n 80m 0 20u
 
 * signals, each proportional to a current
 let idd = -i(vsup)
 let bleed = v(xdut.xchannel.xcsa.sbleed)
 let load = v(xdut.xchannel.xcsa.sload)
-let ref_csa = 2 * @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3 * @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
-let ref_shaper = 2 * @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3 * @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
-let ref_follower = 2 * @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3 * @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
+let ref_csa = 2*@n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
+let ref_shaper = 2*@n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
+let ref_follower = 2*@n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 let reset = @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 
-* final values, and whether they are final
-* A signal still moving by more than 0.5% over the last 20 us has no final value.
+* settling of each current to 2% of a final value that is still
 let ok = 1
 let worst = 0
-let worst_ref = 0
 foreach name idd bleed load ref_csa ref_shaper ref_follower reset
-  meas tran final avg $name from=140u to=150u
-  meas tran earlier avg $name from=125u to=135u
-  if abs(final) > 0
-    if abs(earlier / final - 1) > 0.005
-      let ok = 0
-    end
-    let dev = abs($name / final - 1)
-    meas tran last when dev = 0.02 cross=last
+  meas tran final avg $name from=75m to=80m
+  meas tran earlier avg $name from=65m to=70m
+  if abs(final) > 0 and abs(earlier/final - 1) < 0.005
+    let dev = abs($name/final - 1)
+    let last = -1
+    meas tran last when dev=0.02 cross=last
     if last > 0
-      let us = last * 1e6
+      let us = last*1e6
       echo "settle_{$name}_us = $&us"
-      if last > worst
-        let worst = last
-      end
+      let worst = max(worst, last)
     else
       let ok = 0
     end
   else
+    echo "$name has no final value"
     let ok = 0
   end
 end
 
+* csa output within 30 mV of vref
+let amp_offset = abs(v(xdut.amp) - v(vref))/30m
+let last = -1
+meas tran last when amp_offset=1 cross=last
+if last > 0
+  let us = last*1e6
+  echo "settle_amp_us = $&us"
+  let worst = max(worst, last)
+else
+  let ok = 0
+end
+
 if ok > 0
-  let us = worst * 1e6
+  let us = worst*1e6
   echo "settle_us = $&us"
 end
 .endc

@@ -25,9 +25,10 @@ Xr a b vss rppd w=0.5u l={r*0.512e-6/260} b=0
 * capacitance at the two ends of each, and a megohm string needs it spread.
 * That capacitance is about 0.29 pF, area and edge, against 0.73 pF of Cs,
 * and it delays the current on its way to the summing node. So r0 sits 15%
-* under the plain Rs*Cs value, tuned with Rf's r0 for 1.1 us step peaking.
+* under the plain Rs*Cs value. Both r0 are then set 13% lower still, so that the
+* whole channel, with its reset decay and csa rise, peaks at 1.0 us at code 8.
 * Segment order from Cs: 0.35, 0.32, 0.35, 0.16, 0.08, 0.04 of r0.
-.subckt input_unit buf summing on off short0 short1 short2 short3 vss r0=1.10meg
+.subckt input_unit buf summing on off short0 short1 short2 short3 vss r0=957k
 * 0.7333 pF, one forty-second of Cs, bottom plate on the driven side
 Xcapacitor tap0 buf cap_cmim w=22.11u l=22.11u
 * fixed part and pt segments
@@ -52,7 +53,7 @@ Xoff end off vss vss trim_switch width=2u
 * Rf switches are 2.27 times the unit's, the ratio of the two r0, so that
 * switch resistance moves both time constants alike. The series switch
 * stands for the gain switch of the input units.
-.subckt feedback_network out summing short0 short1 short2 short3 vdd vss r0=485k
+.subckt feedback_network out summing short0 short1 short2 short3 vdd vss r0=422k
 * 2 pF, bottom plate on the output
 Xcapacitor summing out cap_cmim w=36.51u l=36.51u
 Xsegment0 out tap1 vss resistor_segment r={0.35*r0}

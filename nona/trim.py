@@ -32,17 +32,17 @@ CHARGE_RANGE_E = (100.0, 20000.0)
 # peak moves less than the resistors (0.70 to 1.30) because the reset decay and the csa's rise
 # add a part that the pt code does not scale.
 def peaking_scale(code):
-    return 0.74960 + 0.029588 * code + 0.000214 * code * code
+    return 0.75630 + 0.029040 * code + 0.000178 * code * code
 
 
 def gain_scale(code):
-    return 0.81690 + 0.022718 * code
+    return 0.81760 + 0.022606 * code
 
 
 # The pt code also moves the gain a little, because a shorter shaping time loses more to
 # the reset decay. The gain code is solved after the pt code, from the gain it leaves.
 def peaking_code_gain(code):
-    return 0.96237 + 0.0066185 * code - 0.00023932 * code * code
+    return 0.95673 + 0.0073737 * code - 0.00024558 * code * code
 
 
 class TrimError(ValueError):

@@ -9,3 +9,7 @@ The peak moves less than the resistors, because the reset decay and the csa's ri
 ## Gain lost to the pt code
 
 With the fitted tables the trim bench at tt gave 1.018 us and 0.0972 V/fC after trim at 27 C, and 0.0959 V/fC at 85 C, under the 0.097 V/fC row. The die had kept gain code 8 while pt went from 8 to 4, and the code table shows that pt 0 loses 3.8% of the gain (pt 15 gains 0.8%). A shorter shaping time loses more to the reset decay, so the two codes are not independent. The procedure now solves pt first and then the gain code from the gain that pt leaves, with a third table fitted to the same run. The coefficients of all three tables come from the trim bench at tt (codes 0, 8 and 15 at 27 C and 3.3 V) and the test data in the code table case is that run's.
+
+## Gain row at 85 C
+
+After the shaper's resistors were lowered by 13% (see the shaper's failure note), the trim bench at tt picked pt 7 and gain 8 and gave 1.012 us and 0.0977 V/fC at 27 C, 0.975 us and 0.0990 V/fC at -40 C, and 1.050 us and 0.0964 V/fC at 85 C. The peaking row now holds at tt, but the gain row misses at 85 C by 0.6%. Two things add up. The gain falls by about 1.3% from 27 to 85 C, and the step from pt 8 to pt 7 costs 1.8% of gain where the smooth table predicts 0.3%, so the die sits 2.3% low at 27 C already. The tables were refitted to this run. This is the second recorded attempt on the gain row, and it stays pending. The next attempt is to give the input and feedback strings their own segment ratios (see the shaper's failure note), which removes the step at the pt code's carry.
