@@ -36,8 +36,9 @@ save i(vsup) v(vref) v(xdut.amp) v(xdut.xchannel.xcsa.sbleed) v(xdut.xchannel.xc
 + @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 
 * The input node rides up with the supply and only the sub-nA reset and leakage loops
-* bring it back, so the run is long and its steps are coarse once the ramp is over.
-tran 100n 80m 0 20u
+* bring it back, which takes tens of ms. An 80 ms run took over half an hour, so we run
+* 400 us, and a channel that has not started by then gets no settle_us.
+tran 50n 400u 0 1u
 
 * signals, each proportional to a current
 let idd = -i(vsup)
@@ -52,8 +53,8 @@ let reset = @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 let ok = 1
 let worst = 0
 foreach name idd bleed load ref_csa ref_shaper ref_follower reset
-  meas tran final avg $name from=75m to=80m
-  meas tran earlier avg $name from=65m to=70m
+  meas tran final avg $name from=380u to=400u
+  meas tran earlier avg $name from=350u to=370u
   if abs(final) > 0 and abs(earlier/final - 1) < 0.005
     let dev = abs($name/final - 1)
     let last = -1
@@ -80,6 +81,7 @@ if last > 0
   echo "settle_amp_us = $&us"
   let worst = max(worst, last)
 else
+  echo "the csa output is not near vref by the end of the run"
   let ok = 0
 end
 

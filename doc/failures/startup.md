@@ -20,4 +20,4 @@ The next step we see is to switch the last stage's output devices off gradually 
 
 ## Where it stands
 
-The product cells have no power-up path yet. The startup bench now runs 80 ms so that it prints the time the channel really takes, and the row stays pending with that figure.
+The product cells have no power-up path yet. The startup bench runs 400 us, since an 80 ms run took over half an hour. It prints the settling time of each current that settles in that time, and no settle_us while the csa output is still away from vref, so the row stays pending without a figure.
