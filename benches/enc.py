@@ -44,7 +44,6 @@ let operating_offset = v(xdut.amp) - v(vref)
 echo "result operating_out $&operating_out"
 echo "result operating_offset $&operating_offset"
 noise v(out) Vnoiseinput dec 20 100 100meg 1
-setplot noise2
 let total = onoise_total
 echo "result onoise_total $&total"
 print all > contributions.txt

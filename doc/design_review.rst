@@ -32,7 +32,7 @@ First review
      - The network is ordered buffer, Cs, Rs, switch, so every switch sits at the virtual ground
        near vref.
      - ``shaper`` bench prints both time constants at pt 0 and 15 and the switch on-resistance
-       at every corner.
+       at every corner; ``trim`` bench prints the peak and gain at pt 0 and 15.
    * - R3
      - A gain code on Cs alone moves the gain by half a step and moves the peak.
      - high
@@ -74,22 +74,25 @@ Second review
      - The 32 us filter on the sink gates keeps the preamplifier's 330 uA off for over 100 us
        after a supply ramp, while a start-up measured at the bias outputs still passes.
      - high
-     - A fast-charge path across each filter resistor that turns off once the gate has settled.
-       ``settle_us`` watches the channel's supply current, which the sinks dominate.
+     - ``settle_us`` now waits for the references, the reset tail, the bleed and load sink
+       currents, the supply current and the csa output. The power-up path that would meet it is
+       not built yet, so the start-up row is pending.
      - ``startup`` bench at -40 C at every corner.
    * - S2
      - A strong-inversion reset pair at 1 nA needs a channel near 1 mm long, whose gate
        capacitance makes it twenty times too slow for a 10 us decay.
      - high
      - The pair and its mirror run in weak inversion with short channels and a tail near 0.35 nA.
-     - ``csa`` bench decay constants; ``loop`` bench ``reset_pm_deg``.
+     - ``csa`` bench decay constants, held by our rows ``reset_decay_31pa`` and
+       ``reset_decay_1na``; ``loop`` bench ``reset_pm_deg``.
    * - S3
      - The substrate capacitance of megohm rppd gain branches stretches their time constant, so
        the gain steps are uneven and leave a gap near code 8.
      - high
-     - The network runs at a quarter of the planned impedance, switched branches are built from
-       equal-length units, and every unit resistor is simulated as several segments.
-     - ``shaper`` bench prints the ratio of the peaks at gain codes 7 and 8.
+     - The network runs at about a sixth of the planned impedance (42 units of 0.73 pF), every
+       branch is built from equal units, and every unit's rppd string is six segments, so its
+       substrate capacitance is spread along it.
+     - ``shaper`` bench prints the gain step from code 7 to 8, held by our row ``gain_step``.
    * - S4
      - The input transistor's source is at vdd while the bench detector returns to ground, so
        supply noise enters as signal and the bench can't see it.

@@ -57,11 +57,13 @@ class Corner:
 
 OPERATING_POINT = """* operating point
 * Newton's success on this circuit turns on small changes, so we retry with other aid and
-* gmin settings until the csa output sits inside the aid's dead zone.
+* gmin settings until the csa output sits inside the aid's dead zone. A point that ngspice's
+* transient fallback left behind still has the bleed filter charging, so it is refused too.
 set gmin_now = 1e-15
 let attempt = 1
 let offset = 1
-while attempt <= 4
+let unsettled = 1
+while attempt <= 6
   if attempt = 2
     alterparam aid_gm=1u
   end
@@ -72,18 +74,26 @@ while attempt <= 4
   if attempt = 4
     alterparam aid_gm=100n
   end
+  if attempt = 5
+    alterparam aid_gm=30n
+    set gmin_now = 1e-15
+  end
+  if attempt = 6
+    alterparam aid_gm=10u
+  end
   if attempt > 1
     reset
   end
   option gmin=$gmin_now
   op
   let offset = abs(v(xdut.amp) - v(vref))
-  if offset < 70m
+  let unsettled = abs(v(xdut.xchannel.xcsa.vbleed) - v(xdut.xchannel.ibias_csa))
+  if offset < 70m and unsettled < 1m
     break
   end
   let attempt = attempt + 1
 end
-if offset > 70m
+if offset > 70m or unsettled > 1m
   echo "no operating point with the csa output near vref"
   quit 1
 end
