@@ -45,7 +45,8 @@ First review
      - high
      - The sink gates are low-passed below 5 kHz and the sinks degenerated.
      - ``enc`` bench prints the share of the input transistor, the bleed and the load in the
-       output noise.
+       output noise. At tt the sinks give 19% of the input's share, over the 10% asked for, and
+       the case stays on the pending list.
    * - R5
      - ngspice gives an independent current source no noise, so the leakage's shot noise would
        be missing.
