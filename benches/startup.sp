@@ -1,7 +1,12 @@
 NONA channel start-up after a supply ramp
+.include $ROOT/cells/nona.spice
+.include $ROOT/benches/fixture.spice
+.param supply_start={vdd} aid_gm=300n
 
 * supply ramp, 10 us
-vsup vdd 0 pwl(0 0 10u {vdd})
+* The ramp starts at supply_start, which is vdd for the operating point that the start-up
+* is judged against and 0 V for the ramp itself.
+vsup vdd 0 pwl(0 {supply_start} 10u {vdd})
 
 * detector, 10 pF and leakage
 cdet in vdd 10p
@@ -13,7 +18,7 @@ rvref vref_source vref 100
 rtest test 0 50
 cout out 0 10p
 
-* codes pt = 8, gain = 8
+* codes pt = 8, gain = 8, tied to the ramping supply
 rpt0 pt0 0 1k
 rpt1 pt1 0 1k
 rpt2 pt2 0 1k
@@ -23,24 +28,82 @@ rgain1 gain1 0 1k
 rgain2 gain2 0 1k
 rgain3 gain3 vdd 1k
 
-.include $ROOT/cells/nona.spice
-Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd vss nona
-vground vss 0 0
+Xaid in xdut.amp vref operating_point_aid gm={aid_gm}
+Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
 .control
 set num_threads=1
-save i(vsup) v(vref) v(xdut.amp) v(xdut.xchannel.xcsa.sbleed) v(xdut.xchannel.xcsa.sload)
-+ @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
+* operating point
+* Newton's success on this circuit turns on small changes, so we retry with other aid and
+* gmin settings until the csa output sits inside the aid's dead zone. A point that ngspice's
+* transient fallback left behind still has the bleed filter charging, so it is refused too.
+set gmin_now = 1e-15
+let attempt = 1
+let offset = 1
+let unsettled = 1
+while attempt <= 6
+  if attempt = 2
+    alterparam aid_gm=1u
+  end
+  if attempt = 3
+    alterparam aid_gm=3u
+    set gmin_now = 1e-12
+  end
+  if attempt = 4
+    alterparam aid_gm=100n
+  end
+  if attempt = 5
+    alterparam aid_gm=30n
+    set gmin_now = 1e-15
+  end
+  if attempt = 6
+    alterparam aid_gm=10u
+  end
+  if attempt > 1
+    reset
+  end
+  option gmin=$gmin_now
+  op
+  let offset = abs(v(xdut.amp) - v(vref))
+  let unsettled = abs(v(xdut.xchannel.xcsa.vbleed) - v(xdut.xchannel.ibias_csa))
+  if offset < 70m and unsettled < 1m
+    break
+  end
+  let attempt = attempt + 1
+end
+if offset > 70m or unsettled > 1m
+  echo "no operating point with the csa output near vref"
+  quit 1
+end
+
+* currents at the operating point, each as a signal proportional to it
+save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
 + @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
 + @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 + @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
+op
+let op_idd = -i(vsup)
+let op_bleed = v(xdut.xchannel.xcsa.sbleed)
+let op_load = v(xdut.xchannel.xcsa.sload)
+let op_ref_csa = 2*@n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
+let op_ref_shaper = 2*@n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
+let op_ref_follower = 2*@n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
+let op_reset = @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
+set op_plot = $curplot
 
+* supply ramp from zero
 * The input node rides up with the supply and only the sub-nA reset and leakage loops
 * bring it back, which takes tens of ms. An 80 ms run took over half an hour, so we run
 * 400 us, and a channel that has not started by then gets no settle_us.
+alterparam supply_start=0
+reset
+option gmin=$gmin_now
+save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 tran 50n 400u 0 1u
 
-* signals, each proportional to a current
 let idd = -i(vsup)
 let bleed = v(xdut.xchannel.xcsa.sbleed)
 let load = v(xdut.xchannel.xcsa.sload)
@@ -48,17 +111,17 @@ let ref_csa = 2*@n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3*@n
 let ref_shaper = 2*@n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
 let ref_follower = 2*@n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 let reset = @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
+let amp = abs(v(xdut.amp) - v(vref))/30m
 
-* settling of each current to 2% of a final value that is still
+* each current within 2% of its operating-point value from some time on
 let ok = 1
 let worst = 0
 foreach name idd bleed load ref_csa ref_shaper ref_follower reset
-  meas tran final avg $name from=380u to=400u
-  meas tran earlier avg $name from=350u to=370u
-  if abs(final) > 0 and abs(earlier/final - 1) < 0.005
-    let dev = abs($name/final - 1)
+  let dev = abs($name/{$op_plot}.op_$name - 1)/0.02
+  meas tran end_dev avg dev from=390u to=400u
+  if end_dev < 1
     let last = -1
-    meas tran last when dev=0.02 cross=last
+    meas tran last when dev=1 cross=last
     if last > 0
       let us = last*1e6
       echo "settle_{$name}_us = $&us"
@@ -67,21 +130,28 @@ foreach name idd bleed load ref_csa ref_shaper ref_follower reset
       let ok = 0
     end
   else
-    echo "$name has no final value"
+    let percent = end_dev*2
+    echo "$name is $&percent percent away from its operating point at the end of the run"
     let ok = 0
   end
 end
 
-* csa output within 30 mV of vref
-let amp_offset = abs(v(xdut.amp) - v(vref))/30m
-let last = -1
-meas tran last when amp_offset=1 cross=last
-if last > 0
-  let us = last*1e6
-  echo "settle_amp_us = $&us"
-  let worst = max(worst, last)
+* csa output within 30 mV of vref from some time on
+let dev = amp
+meas tran end_dev avg dev from=390u to=400u
+if end_dev < 1
+  let last = -1
+  meas tran last when dev=1 cross=last
+  if last > 0
+    let us = last*1e6
+    echo "settle_amp_us = $&us"
+    let worst = max(worst, last)
+  else
+    let ok = 0
+  end
 else
-  echo "the csa output is not near vref by the end of the run"
+  let millivolts = end_dev*30
+  echo "the csa output is $&millivolts mV from vref at the end of the run"
   let ok = 0
 end
 

@@ -4,7 +4,7 @@ The start-up row asks for the bias at its current within 20 us of a supply ramp 
 
 ## Cause
 
-The detector returns to vdd, so `in` rides up with the supply and the input transistor stays off. Only the 0.35 nA reset tail and the slow leakage loop can pull `in` down by the 0.6 V it needs, which takes tens of ms on 13 pF. The bleed and load gate filters (45 us and 36 us) and the reset tail's diode node (0.35 nA into about 60 fF) each take about 100 us on their own. With the first 150 us bench nothing printed a settling time at any corner (bleed 147 us, load 146 us, reset tail 105 us at tt).
+The detector returns to vdd, so `in` rides up with the supply and the input transistor stays off. Only the 0.35 nA reset tail and the slow leakage loop can pull `in` down, at well under a volt per ms on 13 pF. The bleed and load gate filters (45 us and 36 us) and the reset tail's diode node (0.35 nA into about 60 fF) each take about 100 us on their own. With the first 150 us bench nothing printed a settling time at any corner (bleed 147 us, load 146 us, reset tail 105 us at tt).
 
 ## Attempts
 
@@ -20,4 +20,4 @@ The next step we see is to switch the last stage's output devices off gradually 
 
 ## Where it stands
 
-The product cells have no power-up path yet. The startup bench runs 400 us, since an 80 ms run took over half an hour. It prints the settling time of each current that settles in that time, and no settle_us while the csa output is still away from vref, so the row stays pending without a figure.
+The product cells have no power-up path yet. The startup bench first finds the channel's operating point at full supply and then judges the ramp against it. It runs 400 us, since an 80 ms run took over half an hour. At tt and -40 C the references settle in 10 us, the reset tail in 105 us and the bleed in 320 us, but at 400 us the load branch still carries nothing and the csa output sits 1.2 V from vref, so the bench prints no settle_us and the row stays pending.
