@@ -51,29 +51,29 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the `signoff run signoff/nona.toml` made at commit 01a96fa, which ended SIGNOFF OPEN in 20 minutes on 8 cores. No block is drawn yet, so nothing here is from an extracted layout, and the Verilog-A model is not built. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+Every figure below comes from the schematic with estimated wire loads, in the `signoff run signoff/nona.toml` that `.ci/run` made on a fresh clone at commit bc20107, which ended SIGNOFF OPEN in 22 minutes on 8 cores. No block is drawn yet, so nothing here is from an extracted layout, and the Verilog-A model is not built. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | 27.2 to 33.2 mV | 29.49 mV | tt | met | schematic | sign-off run of 01a96fa |
-| function | 21.1 to 39.3 mV | 28.10 to 30.90 mV | all three | met | schematic | sign-off run of 01a96fa |
-| enc | at most 300 e- rms | 246.8 e- rms worst (150 to 247) | slow_cold, 85 C | met | schematic | sign-off run of 01a96fa |
-| enc_stretch | at most 200 e- rms | 186.7 e- rms | tt | met (stretch) | schematic | sign-off run of 01a96fa |
-| peaking | 0.94 to 1.06 us | 0.956 to 1.050 us | all, -40 to 85 C | met | schematic | sign-off run of 01a96fa |
-| gain | 0.097 to 0.103 V/fC | 0.0964 to 0.1005 V/fC | tt and slow_cold at 85 C miss | unmet, pending | schematic | sign-off run of 01a96fa |
-| gain_mismatch | 0.097 to 0.103 V/fC | 0.0980 to 0.0983 V/fC | tt, six samples | met | schematic | sign-off run of 01a96fa |
-| gain_untrimmed | 0.085 to 0.115 V/fC | 0.0930 to 0.1068 V/fC | all three | met (stretch) | schematic | sign-off run of 01a96fa |
-| selftest_charge | 1700 to 2300 e- | 1821 to 2209 e- | all three | met (stretch) | schematic | sign-off run of 01a96fa |
-| linearity | at most 1% of full scale | 0.021% worst | slow_cold | met | schematic | sign-off run of 01a96fa |
-| preamp_pm | at least 55 deg | 89.0 deg worst | slow_cold, 2 pF | met | schematic | sign-off run of 01a96fa |
-| shaper_pm | at least 55 deg | 96.6 deg worst | slow_cold | met | schematic | sign-off run of 01a96fa |
-| reset_pm | at least 55 deg | 85.3 deg worst | slow_cold, 85 C | met | schematic | sign-off run of 01a96fa |
-| startup | at most 20 us | no figure, the channel has not started by 400 us | all, -40 C | unmet, pending | none | sign-off run of 01a96fa |
-| supply_current | at most 0.6 mA | 0.509 mA | tt | met | schematic | sign-off run of 01a96fa |
-| model_agreement | at most 3% | no model yet |  | not built, pending | none | sign-off run of 01a96fa |
-| reset_decay_31pa (ours) | 8 to 12 us | 9.83 to 13.77 us | slow_cold misses | unmet, pending | schematic | sign-off run of 01a96fa |
-| reset_decay_1na (ours) | 8 to 12 us | 9.18 to 12.16 us | slow_cold misses | unmet, pending | schematic | sign-off run of 01a96fa |
-| gain_step (ours) | 1.6 to 3.2% | 2.23 to 2.28% | all three | met | schematic | sign-off run of 01a96fa |
+| function_typical | 27.2 to 33.2 mV | 29.49 mV | tt | met | schematic | CI run of bc20107 |
+| function | 21.1 to 39.3 mV | 28.10 to 30.90 mV | all three | met | schematic | CI run of bc20107 |
+| enc | at most 300 e- rms | 246.8 e- rms worst (150 to 247) | slow_cold, 85 C | met | schematic | CI run of bc20107 |
+| enc_stretch | at most 200 e- rms | 186.7 e- rms | tt | met (stretch) | schematic | CI run of bc20107 |
+| peaking | 0.94 to 1.06 us | 0.956 to 1.050 us | all, -40 to 85 C | met | schematic | CI run of bc20107 |
+| gain | 0.097 to 0.103 V/fC | 0.0964 to 0.1005 V/fC | tt and slow_cold at 85 C miss | unmet, pending | schematic | CI run of bc20107 |
+| gain_mismatch | 0.097 to 0.103 V/fC | 0.0980 to 0.0983 V/fC | tt, six samples | met | schematic | CI run of bc20107 |
+| gain_untrimmed | 0.085 to 0.115 V/fC | 0.0930 to 0.1068 V/fC | all three | met (stretch) | schematic | CI run of bc20107 |
+| selftest_charge | 1700 to 2300 e- | 1821 to 2209 e- | all three | met (stretch) | schematic | CI run of bc20107 |
+| linearity | at most 1% of full scale | 0.021% worst | slow_cold | met | schematic | CI run of bc20107 |
+| preamp_pm | at least 55 deg | 89.0 deg worst | slow_cold, 2 pF | met | schematic | CI run of bc20107 |
+| shaper_pm | at least 55 deg | 96.6 deg worst | slow_cold | met | schematic | CI run of bc20107 |
+| reset_pm | at least 55 deg | 85.3 deg worst | slow_cold, 85 C | met | schematic | CI run of bc20107 |
+| startup | at most 20 us | 391 us at fast_hot; no figure at tt and slow_cold, where the csa has not started by the end of the 400 us run | -40 C | unmet, pending | schematic | CI run of bc20107 |
+| supply_current | at most 0.6 mA | 0.509 mA | tt | met | schematic | CI run of bc20107 |
+| model_agreement | at most 3% | no model yet | | not built, pending | none | none |
+| reset_decay_31pa (ours) | 8 to 12 us | 9.83 to 13.77 us | slow_cold misses | unmet, pending | schematic | CI run of bc20107 |
+| reset_decay_1na (ours) | 8 to 12 us | 9.18 to 12.16 us | slow_cold misses | unmet, pending | schematic | CI run of bc20107 |
+| gain_step (ours) | 1.6 to 3.2% | 2.23 to 2.28% | all three | met | schematic | CI run of bc20107 |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
 

@@ -20,4 +20,4 @@ The next step we see is to switch the last stage's output devices off gradually 
 
 ## Where it stands
 
-The product cells have no power-up path yet. The startup bench first finds the channel's operating point at full supply and then judges the ramp against it. It runs 400 us, since an 80 ms run took over half an hour. At tt and -40 C the references settle in 10 us, the reset tail in 105 us and the bleed in 320 us, but at 400 us the load branch still carries nothing and the csa output sits 1.2 V from vref, so the bench prints no settle_us and the row stays pending.
+The product cells have no power-up path yet. The startup bench first finds the channel's operating point at full supply and then judges the ramp against it. It runs 400 us, since an 80 ms run took over half an hour. At -40 C the channel at fast_hot starts in 391 us. At tt the references settle in 10 us, the reset tail in 105 us and the bleed in 320 us, but at 400 us the load branch still carries nothing and the csa output sits 1.2 V from vref, and slow_cold is later still, so the bench prints no settle_us there and the row stays pending (CI run of commit bc20107).
