@@ -38,8 +38,7 @@ def main():
 
     # noise with the leakage's shot noise
     rshot = shot_noise_resistance(detector_leakage(corner.temp), corner.temp)
-    analysis = """op
-let operating_out = v(out)
+    analysis = """let operating_out = v(out)
 let operating_offset = v(xdut.amp) - v(vref)
 echo "result operating_out $&operating_out"
 echo "result operating_offset $&operating_offset"

@@ -36,47 +36,10 @@ Xchannel in 0 out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0
 .control
 set num_threads=1
 * operating point
-* Newton's success on this circuit turns on small changes, so we retry with other aid and
-* gmin settings until the csa output sits inside the aid's dead zone. A point that ngspice's
-* transient fallback left behind still has the bleed filter charging, so it is refused too.
-set gmin_now = 1e-15
-let attempt = 1
-let offset = 1
-let unsettled = 1
-while attempt <= 6
-  if attempt = 2
-    alterparam aid_gm=1u
-  end
-  if attempt = 3
-    alterparam aid_gm=3u
-    set gmin_now = 1e-12
-  end
-  if attempt = 4
-    alterparam aid_gm=100n
-  end
-  if attempt = 5
-    alterparam aid_gm=30n
-    set gmin_now = 1e-15
-  end
-  if attempt = 6
-    alterparam aid_gm=10u
-  end
-  if attempt > 1
-    reset
-  end
-  option gmin=$gmin_now
-  op
-  let offset = abs(v(amp) - v(vref))
-  let unsettled = abs(v(xchannel.xcsa.vbleed) - v(xchannel.ibias_csa))
-  if offset < 70m and unsettled < 1m
-    break
-  end
-  let attempt = attempt + 1
-end
-if offset > 70m or unsettled > 1m
-  echo "no operating point with the csa output near vref"
-  quit 1
-end
+set amp_node = amp
+set bleed_node = xchannel.xcsa.vbleed
+set bias_node = xchannel.ibias_csa
+.include $ROOT/benches/operating_point.control
 
 save v(vref) v(amp) v(feedback) v(sense) v(shaped) v(shaper_feedback)
 + i(v.xpreamp.vprobe) i(v.xreset.vprobe) i(v.xshaper.vprobe)

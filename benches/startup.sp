@@ -34,47 +34,10 @@ Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 .control
 set num_threads=1
 * operating point
-* Newton's success on this circuit turns on small changes, so we retry with other aid and
-* gmin settings until the csa output sits inside the aid's dead zone. A point that ngspice's
-* transient fallback left behind still has the bleed filter charging, so it is refused too.
-set gmin_now = 1e-15
-let attempt = 1
-let offset = 1
-let unsettled = 1
-while attempt <= 6
-  if attempt = 2
-    alterparam aid_gm=1u
-  end
-  if attempt = 3
-    alterparam aid_gm=3u
-    set gmin_now = 1e-12
-  end
-  if attempt = 4
-    alterparam aid_gm=100n
-  end
-  if attempt = 5
-    alterparam aid_gm=30n
-    set gmin_now = 1e-15
-  end
-  if attempt = 6
-    alterparam aid_gm=10u
-  end
-  if attempt > 1
-    reset
-  end
-  option gmin=$gmin_now
-  op
-  let offset = abs(v(xdut.amp) - v(vref))
-  let unsettled = abs(v(xdut.xchannel.xcsa.vbleed) - v(xdut.xchannel.ibias_csa))
-  if offset < 70m and unsettled < 1m
-    break
-  end
-  let attempt = attempt + 1
-end
-if offset > 70m or unsettled > 1m
-  echo "no operating point with the csa output near vref"
-  quit 1
-end
+set amp_node = xdut.amp
+set bleed_node = xdut.xchannel.xcsa.vbleed
+set bias_node = xdut.xchannel.ibias_csa
+.include $ROOT/benches/operating_point.control
 
 * currents at the operating point, each as a signal proportional to it
 save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
