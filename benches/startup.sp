@@ -56,8 +56,8 @@ set op_plot = $curplot
 
 * supply ramp from zero
 * The input node rides up with the supply and only the sub-nA reset and leakage loops
-* bring it back, which takes tens of ms. An 80 ms run took over half an hour, so we run
-* 400 us, and a channel that has not started by then gets no settle_us.
+* bring it back, which takes hundreds of us or more. An 80 ms run took over half an hour, so
+* we run 400 us, and a channel that has not started by then gets no settle_us.
 alterparam supply_start=0
 reset
 option gmin=$gmin_now
