@@ -18,7 +18,8 @@ Rcharge charge chargeside 50
 Ccharge chargeside in 1p
 Vtest test 0 0
 
-Xcsa in test amp amp amp buf vref ibias ireset vdd 0 csa
+Xcsa_bias ibias vbleed vload vcascode vbuffer vdd 0 csa_bias
+Xcsa in test amp amp amp buf vref vbleed vload vcascode vbuffer ireset vdd 0 csa
 
 * shaper input stand-in
 Cshaper buf shaper 31p

@@ -13,7 +13,8 @@ Cdet in vdd {cdet}
 Ileak vdd in dc {leak}
 Vtest test 0 0
 
-Xcsa in test amp fb sense buf vref ibias ireset vdd 0 csa
+Xcsa_bias ibias vbleed vload vcascode vbuffer vdd 0 csa_bias
+Xcsa in test amp fb sense buf vref vbleed vload vcascode vbuffer ireset vdd 0 csa
 
 * preamplifier loop break, amp to fb
 Vpreamp fb amp dc 0 ac 0

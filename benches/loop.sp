@@ -37,7 +37,7 @@ Xchannel in 0 out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0
 set num_threads=1
 * operating point
 set amp_node = amp
-set bleed_node = xchannel.xcsa.vbleed
+set bleed_node = xchannel.vbleed
 set bias_node = xchannel.ibias_csa
 .include $ROOT/benches/operating_point.control
 

@@ -28,7 +28,7 @@ Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 set num_threads=1
 * operating point
 set amp_node = xdut.amp
-set bleed_node = xdut.xchannel.xcsa.vbleed
+set bleed_node = xdut.xchannel.vbleed
 set bias_node = xdut.xchannel.ibias_csa
 .include $ROOT/benches/operating_point.control
 

@@ -9,8 +9,11 @@
 * bias
 Xbias ibias_csa ibias_shaper ibias_follower ireset pt0 pt1 pt2 pt3 vdd vss bias
 
-* preamplifier with reset and buffer
-Xcsa in test amp feedback sense buf vref ibias_csa ireset vdd vss csa
+* preamplifier bias and gate filters
+Xcsa_bias ibias_csa vbleed vload vcascode vbuffer vdd vss csa_bias
+
+* preamplifier core with reset and buffer
+Xcsa in test amp feedback sense buf vref vbleed vload vcascode vbuffer ireset vdd vss csa
 
 * shaper with trim networks
 Xshaper buf shaped shaper_feedback vref ibias_shaper pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3

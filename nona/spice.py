@@ -57,7 +57,7 @@ class Corner:
 
 OPERATING_POINT = f"""* operating point
 set amp_node = xdut.amp
-set bleed_node = xdut.xchannel.xcsa.vbleed
+set bleed_node = xdut.xchannel.vbleed
 set bias_node = xdut.xchannel.ibias_csa
 .include {ROOT}/benches/operating_point.control
 """
