@@ -5,7 +5,7 @@ BENCH ?= pulse
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim test signoff pending
+.PHONY: sim test signoff pending crossings
 
 # one bench at one corner, while designing
 sim:
@@ -23,3 +23,11 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# block benches at the specification's crossings, outside CI
+CROSSINGS = ss_cold_bcs,ff_hot_low_wcs,tt_wcs,tt_bcs
+crossings:
+	@mkdir -p build
+	signoff sim crossings/crossings.toml csa shaper follower bias --corner $(CROSSINGS) -j 4 \
+		--out build/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status
+	$(PYTHON) crossings/report.py build/crossings $$(cat build/crossings.status) > doc/crossings.md

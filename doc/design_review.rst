@@ -107,3 +107,63 @@ Second review
      - medium
      - The Rs end of an unused branch is switched to vss. Cs blocks DC, so no current flows.
      - ``shaper`` bench at gain codes 0 and 15.
+
+Third review
+------------
+
+The revised plan added a power-up interval to the bias block. One reviewer worked its cases by
+hand from the first-cut netlists and found the five below. The power-up path is built after the
+model and the datasheet, so none of these fixes is in the cells yet, each case stands as not
+built, and the power-up path is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R7
+     - A reset tail boosted to 2 uA makes the pair a 67 kOhm resistor across Cf. The reset loop
+       becomes a double integrator with 5 to 9 degrees of margin over 2 to 20 pF and
+       limit-cycles.
+     - high
+     - A separate pull-down on ``in`` acts only while ``in`` sits above its operating point and
+       turns off before the loop is linear. The pair's boost stays near 20 nA.
+     - Not built yet. ``loop`` bench with the boost held on, at 2, 10 and 20 pF at slow_cold
+       and fast_hot, and ``startup`` bench showing ``in`` settle without ringing.
+   * - R8
+     - With the reset pair and the slow loop both boosted, the compensation current settles to
+       the difference of the two pairs' offsets (about 45 nA of either sign), not to the leakage,
+       and needs milliseconds to recover.
+     - high
+     - The pair returns to its normal tail a few microseconds before the interval ends, so the
+       compensation settles against it. Only a small switched part of the hold capacitor may
+       run fast.
+     - Not built yet. ``startup`` bench with six mismatch samples at -40 and 85 C.
+   * - R9
+     - The bleed reference node has about 207 kOhm, so a bypassed filter resistor still leaves
+       6 us on its 30 pF. The bleed ends the interval 80 uA short and the csa output sits on a
+       rail for about 0.4 ms.
+     - high
+     - The filter charges from a copy of the reference at ten times the current and a tenth of
+       the degeneration, then finishes on the true reference, with the gate within 10 mV at
+       release.
+     - Not built yet. ``startup`` bench prints each gate's distance from its final value at
+       release, at every corner.
+   * - R10
+     - On a 1 ms ramp at slow_cold the interval ends with a quarter of the ramp left. Keeping
+       ``in`` with vdd then needs 0.57 nA through Cf and Ctest, more than the 0.35 nA pair, so
+       the csa output rails for 140 to 250 us after the ramp.
+     - high
+     - The timer is held in reset while vdd rises faster than about 0.3 V/ms.
+     - Not built yet. ``startup`` bench's own case on a 1 ms ramp at slow_cold.
+   * - R11
+     - The reset tail's diode node (about 40 fF at 0.3 nA) recovers with 3.5 us at -40 C, so the
+       reset current settles 23 to 25 us after the ramp, past the 20 us of the start-up row.
+     - medium
+     - The diode runs at ten times its current and is scaled down at the tail device, its node
+       is released early in the interval, and the timer is budgeted at slow_cold.
+     - Not built yet. ``startup`` bench prints the reset tail's settling at slow_cold.
