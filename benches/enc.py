@@ -17,12 +17,31 @@ BASELINE_TOLERANCE = 5e-3
 # white supply noise that alone would add this much ENC sets the port table's limit
 SUPPLY_NOISE_ENC = 100
 
-# devices whose share of the output noise is printed
+# csa devices whose share of the output noise is printed, by model and gate net
+# The extracted core names its devices by number and splits them into fingers, so we find
+# them by their gate in whichever csa netlist the run includes.
 CONTRIBUTORS = {
-    "input": "xchannel.xcsa.xmin.",
-    "bleed": "xchannel.xcsa.xmbleed.",
-    "load": "xchannel.xcsa.xmload.",
+    "input": ("sg13_hv_pmos", "in"),
+    "bleed": ("sg13_hv_nmos", "vbleed"),
+    "load": ("sg13_hv_nmos", "vload"),
 }
+
+
+def csa_devices(netlist_text, model, gate):
+    """Instance prefixes of the csa's devices of one model and gate, as the noise summary names them."""
+    inside = False
+    prefixes = []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "csa"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx" and len(words) > 5 and words[5] == model and words[2] == gate:
+            prefixes.append(f"xchannel.xcsa.{words[0].lower()}.")
+    return prefixes
 
 
 def main():
@@ -85,10 +104,15 @@ wrdata supply.data mag(v(out))"""
     whole = sum(devices.values())
     if not devices or not whole > 0:
         raise spice.SimulationError("the noise summary lists no devices")
-    for label, device in CONTRIBUTORS.items():
-        values = [value for name, value in devices.items() if device in name.lower()]
-        if not values:
-            raise spice.SimulationError(f"the noise summary has no entry for {device}")
+    netlist = corner.netlist.read_text()
+    for label, (model, gate) in CONTRIBUTORS.items():
+        prefixes = csa_devices(netlist, model, gate)
+        if not prefixes:
+            raise spice.SimulationError(f"the csa netlist has no {model} with its gate on {gate}")
+        values = [value for name, value in devices.items()
+                  if any(prefix in name.lower() for prefix in prefixes)]
+        if len(values) < len(prefixes):
+            raise spice.SimulationError(f"the noise summary lacks some of the csa's {label} devices")
         spice.figure(f"share_{label}_pct", sum(values) / whole * 100)
     return 0
 
