@@ -1,6 +1,6 @@
 NONA csa: reset decay, output level and step response
 
-.param leak=200p tail=35n in0=2.7 amp0=1.2 hold0=0.45
+.param leak=200p tail=35n in0=2.7 in0fine=0 amp0=1.2 hold0=0.45
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -28,7 +28,7 @@ Vshaper shaperref 0 1.2
 
 * The pA reset loops defeat a direct operating point, so a dc sweep walks the
 * tail down from 35 nA and the transient starts from its last point.
-.ic v(in)={in0} v(amp)={amp0} v(xcsa.vcomp)={hold0}
+.ic v(in)={in0+in0fine} v(amp)={amp0} v(xcsa.vcomp)={hold0}
 
 .control
 set num_threads=1
@@ -48,12 +48,22 @@ while index < 3
   let amplast = v(amp)[last]
   let holdlast = v(xcsa.vcomp)[last]
   alterparam in0 = $&inlast
+  * The substitution keeps six digits, and 5 uV lost at the input comes back as a
+  * 1.3 mV step at the output (14 pF on Cf) that decays through the whole run, so
+  * the residue goes in a second parameter.
+  let incoarse = $&inlast
+  let infine = inlast - incoarse
+  alterparam in0fine = $&infine
   alterparam amp0 = $&amplast
   alterparam hold0 = $&holdlast
   alterparam tail = 0.35n
   reset
-  save v(amp) v(in) v(buf) i(vdd) v(xcsa.vcomp) @n.xcsa.xmcomp.nsg13_hv_nmos[ids]
+  save v(amp) v(in) v(buf) i(vdd) v(xcsa.vcomp)
   tran 2n 160u
+  * A failed meas keeps its last value, so each starts from a mark that no run gives.
+  foreach name base low tlow t50 t20 base8k low8k idd indc bufdc hold drift start va vb
+    let $name = -1e9
+  end
   * baseline and 2000 e- step
   meas tran base avg v(amp) from=15u to=20u
   meas tran low min v(amp) from=20u to=30u
@@ -68,15 +78,26 @@ while index < 3
   meas tran base8k avg v(amp) from=95u to=100u
   meas tran low8k min v(amp) from=100u to=110u
   let step8k = base8k - low8k
+  * levels
   meas tran idd avg i(vdd) from=15u to=20u
-  meas tran icomp avg @n.xcsa.xmcomp.nsg13_hv_nmos[ids] from=15u to=20u
   meas tran indc avg v(in) from=15u to=20u
   meas tran bufdc avg v(buf) from=15u to=20u
+  meas tran hold avg v(xcsa.vcomp) from=15u to=20u
   meas tran drift find v(amp) at=19u
   meas tran start find v(amp) at=1u
   * ringing beyond a straight line through 0.5 and 1 us
   meas tran va find v(amp) at=20.5u
   meas tran vb find v(amp) at=21u
+  let measured = 1
+  foreach name base low tlow t50 t20 base8k low8k idd indc bufdc hold drift start va vb
+    if $name = -1e9
+      echo "$name was not measured"
+      let measured = 0
+    end
+  end
+  if measured = 0
+    quit 1
+  end
   let line = va + (vb - va)/0.5u*(tlow - 20.5u)
   let overshoot = 100*(line - low)/(base - line)
   let offset = (base - 1.2)*1000
@@ -115,8 +136,8 @@ while index < 3
       end
     end
     echo "amp_offset_mv_1na = $&offset"
-    let icompna = icomp*1e9
-    echo "icomp_na_1na = $&icompna"
+    * The compensation's gate, well below the hold's rails with the largest leakage
+    echo "hold_v_1na = $&hold"
   end
   let index = index + 1
 end

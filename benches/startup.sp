@@ -28,6 +28,11 @@ rgain1 gain1 0 1k
 rgain2 gain2 0 1k
 rgain3 gain3 vdd 1k
 
+* weak-inversion slope of the reset tail's diode, n = 1.35 at all three corners
+* The extracted core renumbers its devices, so the tail current is read from the diode's
+* gate, and 2% of it is 0.5 mV at -40 C.
+bslope slope 0 v = 1.35 * 8.617333e-5 * (temper + 273.15)
+
 Xaid in xdut.amp vref operating_point_aid gm={aid_gm}
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
@@ -43,7 +48,6 @@ set bias_node = xdut.xchannel.ibias_csa
 save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
 + @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
 + @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
-+ @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 op
 let op_idd = -i(vsup)
 let op_bleed = v(xdut.xchannel.xcsa.sbleed)
@@ -51,7 +55,8 @@ let op_load = v(xdut.xchannel.xcsa.sload)
 let op_ref_csa = 2*@n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
 let op_ref_shaper = 2*@n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
 let op_ref_follower = 2*@n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
-let op_reset = @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
+let op_reset_v = v(xdut.xchannel.ireset)
+let op_reset = 1
 set op_plot = $curplot
 
 * supply ramp from zero
@@ -64,7 +69,6 @@ option gmin=$gmin_now
 save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
 + @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
 + @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
-+ @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 tran 50n 400u 0 1u
 
 let idd = -i(vsup)
@@ -73,7 +77,8 @@ let load = v(xdut.xchannel.xcsa.sload)
 let ref_csa = 2*@n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
 let ref_shaper = 2*@n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
 let ref_follower = 2*@n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
-let reset = @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
+* reset tail from its diode's gate, exponential in weak inversion
+let reset = exp((v(xdut.xchannel.ireset) - {$op_plot}.op_reset_v)/v(slope))
 let amp = abs(v(xdut.amp) - v(vref))/30m
 
 * each current within 2% of its operating-point value from some time on

@@ -83,7 +83,7 @@ Second review
      - A strong-inversion reset pair at 1 nA needs a channel near 1 mm long, whose gate
        capacitance makes it twenty times too slow for a 10 us decay.
      - high
-     - The pair and its mirror run in weak inversion with short channels and a tail near 0.35 nA.
+     - The pair and its mirror run in weak inversion with 2 um channels and a tail near 0.35 nA.
      - ``csa`` bench decay constants, held by our rows ``reset_decay_31pa`` and
        ``reset_decay_1na``; ``loop`` bench ``reset_pm_deg``.
    * - S3

@@ -4,7 +4,45 @@
 
 We first ran the reset tail at the full 0.35 nA reference (diode and tail both 1u/4u). At tt the csa bench gave decay_us_31pa = 8.41, decay_us_200pa = 8.19 and decay_us_1na = 7.45, so the 1 nA case fell under the 8 us floor. The weak-inversion pair gives more gm than our estimate of n, and at 1 nA the slow loop's zero moves up and shortens the tail of the decay.
 
-We then scaled the tail to 0.8 of the reference (diode 1.25u/4u) and doubled the hold capacitor to 2 pF. The csa bench now gives 10.58, 10.35 and 9.71 us at tt and 9.81, 9.66 and 9.20 us at fast_hot, but 13.61, 13.34 and 12.16 us at slow_cold, above the 12 us ceiling. At ss and -40 C the pair's gm falls by more than the Ut scaling predicts, and the wcs cap corner adds 10% to Cf. The spread from the slowest to the fastest case is 1.48, just inside the window's 1.5, so a tail ratio near 0.9 should land all nine cases between about 8.1 and 12.0 us. That is the next attempt and it is not run yet.
+We then scaled the tail to 0.8 of the reference (diode 1.25u/4u) and doubled the hold capacitor to 2 pF. The csa bench now gives 10.58, 10.35 and 9.71 us at tt and 9.81, 9.66 and 9.20 us at fast_hot, but 13.61, 13.34 and 12.16 us at slow_cold, above the 12 us ceiling. At ss and -40 C the pair's gm falls by more than the Ut scaling predicts, and the wcs cap corner adds 10% to Cf. The spread from the slowest to the fastest case is 1.48, just inside the window's 1.5, so a tail ratio near 0.9 should land all nine cases between about 8.1 and 12.0 us.
+
+We did not run that attempt, because the slow_cold figure was the bench's and not the pair's. The csa bench starts its transient from the last point of a dc sweep through `.ic`, and ngspice substitutes the input node's voltage with six digits. Up to 5 uV lost at `in` comes back at the output as a step of up to 1.3 mV (14 pF of input against Cf), which then decays through the run and is measured with the 2000 e- step. Its sign follows the rounding, so it lengthened the decay at slow_cold and shortened it at tt and fast_hot, and all the figures above carry it. The bench now passes the rounding residue in a second parameter. With the first-cut core unchanged, a shortened copy of the csa bench (one leakage a run, 80 us, schematic) then gave:
+
+| leakage | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| 31 pA | 12.08 us | 10.84 us | 12.50 us |
+| 200 pA | 11.95 us | 10.58 us | 12.32 us |
+| 1 nA | 11.03 us | 9.73 us | 11.64 us |
+
+At slow_cold the pair gives 5.1 nS against 4.1 nS at tt and 3.6 nS at fast_hot, as a weak-inversion pair on a fixed tail should, and the cap corners take back part of that through Cf. So the cold corner is the fast one, and tt and fast_hot missed the 12 us ceiling instead.
+
+The standing source of the next section adds about 155 pA to the compensation's current, which strengthens the slow loop and shortens the decay by about 12%. With it we set the tail to 0.78 of the reference (diode 1.28u/4u), which centres the nine cases in the window (csa bench, `signoff sim` at each corner, schematic, work tree at f7fa830 with the bench fix):
+
+| leakage | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| 31 pA | 10.81 us | 9.64 us | 11.20 us |
+| 200 pA | 10.66 us | 9.48 us | 10.90 us |
+| 1 nA | 10.13 us | 8.88 us | 10.38 us |
+
+The tail's own mirror (1.28u/4u against 1u/4u) has about 5 mV of threshold mismatch at one sigma, which moves the tail and the decay by about 17%. No row runs the decay under mismatch yet, so we have not run it.
+
+## Step linearity in the csa bench
+
+The csa bench read the 8000 e- step 1.0 to 2.0% off four times the 2000 e- step, while the channel's linearity row read 0.02% of full scale. The cause is the same rounding step at the start of the transient. At the 2000 e- step it still decayed by about 0.05 mV between the baseline window and the step's minimum, which is 1% of a 5.6 mV step, and it left 0.84 mV of drift before the step at tt. With the residue passed on, the bench reads linearity_8000e_pct = 0.10, 0.05 and 0.14 at tt, slow_cold and fast_hot, and amp_drift_mv_200pa = 0.10, 0.07 and 0.16 mV, so the channel's row was the right one.
+
+## Reset under mismatch
+
+The compensation transistor can only sink. With the first-cut pair (1u/0.45u) and mirror (0.5u/1u) the pair's offset current of either sign reaches a large part of the tail, and at -40 C it exceeds the 31 pA leakage. In our own seeded runs of the csa alone at slow_cold and -40 C (dc sweep, mos_ss_mismatch, seeds 1 to 6), three of six samples ended with the compensation off and the csa output 156 to 185 mV above vref.
+
+We took both fixes the architecture names, in part each. A PMOS of 1u/4u on the slow loop's tail diode sources about 155 pA into `in` at all three corners, and the pair (2u/2u) and mirror (1u/2u) were enlarged to bring the offset current to about 30 pA at one sigma. The slow transconductor sets the output's offset from vref, so its pair went to 2u/4u and its mirror to 1u/8u. In the same seeded runs (seeds 1 to 12) the compensation then carries 130 to 258 pA and the output sits within 8 mV of vref. Our row `reset_offset` on the whole channel gives:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 |
+| --- | --- | --- | --- | --- | --- | --- |
+| offset from vref | -2.50 mV | -5.20 mV | -5.30 mV | 6.72 mV | -3.99 mV | 7.51 mV |
+
+(reset_offset bench, slow_cold, -40 C, six fixed-seed samples, schematic, work tree at f7fa830.) The standing current's shot noise and the compensation's extra current raise the ENC from 186.7 to 194.6 e- at tt and 27 C, and to 253.5 e- at slow_cold and 85 C, which was the worst case at 246.8 (enc bench, schematic). The reset loop's margin at slow_cold and 85 C went from 85.3 to 81.3 degrees (loop bench, schematic).
+
+The standing source works against the start-up, where only the reset loops pull `in` down from vdd. At fast_hot and -40 C the startup bench's csa output is still 49 mV from vref at the end of its 400 us run, where the first cut reached it at 391 us. The planned pull-down of the power-up interval carries microamperes and makes this difference small.
 
 ## Operating point
 
