@@ -24,15 +24,17 @@ The standing source of the next section adds about 155 pA to the compensation's 
 | 200 pA | 10.66 us | 9.48 us | 10.90 us |
 | 1 nA | 10.13 us | 8.88 us | 10.38 us |
 
-The tail's own mirror (1.28u/4u against 1u/4u) has about 5 mV of threshold mismatch at one sigma, which moves the tail and the decay by about 17%. No row runs the decay under mismatch yet, so we have not run it.
+Mismatch still moves the decay by about 10% at one sigma. Six fixed-seed samples of the csa bench at tt give 9.38 to 12.03 us at 31 pA and 8.63 to 10.96 us at 1 nA (schematic, work tree at ab7107c), so one sample passes the ceiling by 0.03 us at tt, and at fast_hot more would. The tail's own mirror (1.28u/4u against 1u/4u, about 5 mV of threshold mismatch at one sigma) and the reset mirror (1u/2u) carry most of it. Larger devices there load the reset tail's diode node, which already limits the start-up, and the reset mirror's node, which adds lag in the reset loop, so we left them for the power-up work, which changes the tail's mirror anyway. Our decay rows run without mismatch.
 
 ## Step linearity in the csa bench
 
-The csa bench read the 8000 e- step 1.0 to 2.0% off four times the 2000 e- step, while the channel's linearity row read 0.02% of full scale. The cause is the same rounding step at the start of the transient. At the 2000 e- step it still decayed by about 0.05 mV between the baseline window and the step's minimum, which is 1% of a 5.6 mV step, and it left 0.84 mV of drift before the step at tt. With the residue passed on, the bench reads linearity_8000e_pct = 0.10, 0.05 and 0.14 at tt, slow_cold and fast_hot, and amp_drift_mv_200pa = 0.10, 0.07 and 0.16 mV, so the channel's row was the right one.
+The csa bench read the 8000 e- step 1.0 to 2.0% off four times the 2000 e- step, while the channel's linearity row read 0.02% of full scale. The cause is the same rounding step at the start of the transient. At slow_cold it still fell by about 0.08 mV between the baseline window and the 2000 e- step's minimum, 1.4% of the 5.6 mV step, while by the 8000 e- step at 100 us it had died out. It also left 0.84 mV of drift before the first step at tt. With the residue passed on, the bench reads linearity_8000e_pct = 0.10, 0.05 and 0.14 at tt, slow_cold and fast_hot, and amp_drift_mv_200pa = 0.10, 0.07 and 0.16 mV, so the channel's row was the right one.
 
 ## Reset under mismatch
 
 The compensation transistor can only sink. With the first-cut pair (1u/0.45u) and mirror (0.5u/1u) the pair's offset current of either sign reaches a large part of the tail, and at -40 C it exceeds the 31 pA leakage. In our own seeded runs of the csa alone at slow_cold and -40 C (dc sweep, mos_ss_mismatch, seeds 1 to 6), three of six samples ended with the compensation off and the csa output 156 to 185 mV above vref.
+
+Our row `reset_offset` on the whole channel (reset_offset bench, slow_cold, -40 C, six fixed-seed samples, schematic) fails on the first-cut core. It reads 6.94, 7.26, 21.13, -6.36 and -6.12 mV in samples 1 to 4 and 6, and sample 5 finds no operating point with the csa output near vref.
 
 We took both fixes the architecture names, in part each. A PMOS of 1u/4u on the slow loop's tail diode sources about 155 pA into `in` at all three corners, and the pair (2u/2u) and mirror (1u/2u) were enlarged to bring the offset current to about 30 pA at one sigma. The slow transconductor sets the output's offset from vref, so its pair went to 2u/4u and its mirror to 1u/8u. In the same seeded runs (seeds 1 to 12) the compensation then carries 130 to 258 pA and the output sits within 8 mV of vref. Our row `reset_offset` on the whole channel gives:
 
