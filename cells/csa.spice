@@ -47,28 +47,35 @@ XCt14 in test cap_cmim w=2.54u l=2.54u
 XCt15 in test cap_cmim w=2.54u l=2.54u
 XCt16 in test cap_cmim w=2.54u l=2.54u
 
-* reset tail, 0.8 of the reference for a 10 us decay
-XMrdiode ireset ireset vss vss sg13_hv_nmos w=1.25u l=4u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+* reset tail, 0.78 of the reference for a 10 us decay
+XMrdiode ireset ireset vss vss sg13_hv_nmos w=1.28u l=4u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
 XMrtail rtail ireset vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reset pair, weak inversion, short channels
+* reset pair, weak inversion
 * The vref side sinks from the input directly, the sense side returns through the mirror,
-* so the pair sinks charge when the output is below vref.
-XMrsink in vref rtail vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrsense rmirror sense rtail vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrdiodep rmirror rmirror vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrreturn in rmirror vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* so the pair sinks charge when the output is below vref. Their offset current lands on the
+* compensation, so pair and mirror are sized for about 30 pA of it at one sigma.
+XMrsink in vref rtail vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrsense rmirror sense rtail vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrdiodep rmirror rmirror vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrreturn in rmirror vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * slow loop tail, a quarter of the reset tail
 XMssink sdiode ireset vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsdiode sdiode sdiode vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMstail stail sdiode vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* standing source into the input, 150 pA
+* The compensation can only sink, so this keeps its current positive against the pair's
+* offset of either sign when the leakage is only 31 pA.
+XMstanding in sdiode vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * slow transconductor
-XMsref smirror vref stail vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMssense vcomp sense stail vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsmirror smirror smirror vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsout vcomp smirror vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Its offset is the csa output's offset from vref, so it gets the larger devices.
+XMsref smirror vref stail vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMssense vcomp sense stail vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsmirror smirror smirror vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsout vcomp smirror vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * leakage compensation, held on 2 pF
 XMcomp in vcomp vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
