@@ -4,18 +4,39 @@ CONFIG ?= signoff/nona.toml
 BENCH ?= pulse
 CORNER ?= tt
 PYTHON ?= python3
+# the Python that has the klayout module (the machine's $PYTHON_EXE)
+PYTHON_EXE ?= python3
 
-.PHONY: sim test signoff pending
+.PHONY: sim test signoff pending gds layout layout-png
+
+# the csa core's extracted netlist, which every bench simulates
+LAYOUT = build/layout/csa_extracted.spice
+$(LAYOUT): layout/csa.py layout/merge.py cells/csa.spice
+	$(MAKE) layout
 
 # one bench at one corner, while designing
-sim:
+sim: $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn csa core: build/layout/csa.gds
+gds:
+	$(PYTHON_EXE) layout/csa.py
+
+# and the netlist that the benches simulate: Magic's extraction (the LVS match must hold), with
+# the parallel fingers merged
+layout: gds
+	signoff extract signoff/csa.toml csa -D extracted= --to build/layout/magic
+	$(PYTHON) layout/merge.py build/layout/magic/csa.spice build/layout/csa_extracted.spice
+
+# the picture of it in doc/, after make layout
+layout-png:
+	$(PYTHON_EXE) layout/plot.py
+
 # every configuration in signoff/, as CI runs it
-signoff:
+signoff: $(LAYOUT)
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -17,12 +17,30 @@ BASELINE_TOLERANCE = 5e-3
 # white supply noise that alone would add this much ENC sets the port table's limit
 SUPPLY_NOISE_ENC = 100
 
-# devices whose share of the output noise is printed
+# devices whose share of the output noise is printed: the csa's transistors with this model and gate
+# An extracted csa renumbers its devices (and draws the input transistor finger by finger), so they
+# are found by their gate net in the netlist that is simulated, not by their schematic names.
 CONTRIBUTORS = {
-    "input": "xchannel.xcsa.xmin.",
-    "bleed": "xchannel.xcsa.xmbleed.",
-    "load": "xchannel.xcsa.xmload.",
+    "input": ("sg13_hv_pmos", "in"),
+    "bleed": ("sg13_hv_nmos", "vbleed"),
+    "load": ("sg13_hv_nmos", "vload"),
 }
+
+
+def csa_devices(netlist):
+    """{label: [instance prefixes in the noise summary]} of the csa's devices in CONTRIBUTORS."""
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    body = re.search(r"(?ims)^\.subckt\s+csa\s.*?$(.*?)^\.ends", text)
+    if not body:
+        raise spice.SimulationError(f"{netlist} holds no csa")
+    found = {label: [] for label in CONTRIBUTORS}
+    for line in body[1].split("\n"):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX":
+            for label, (model, gate) in CONTRIBUTORS.items():
+                if words[5].lower() == model and words[2].lower() == gate:
+                    found[label].append(f"xchannel.xcsa.{words[0].lower()}.")
+    return found
 
 
 def main():
@@ -85,10 +103,10 @@ wrdata supply.data mag(v(out))"""
     whole = sum(devices.values())
     if not devices or not whole > 0:
         raise spice.SimulationError("the noise summary lists no devices")
-    for label, device in CONTRIBUTORS.items():
-        values = [value for name, value in devices.items() if device in name.lower()]
+    for label, prefixes in csa_devices(corner.netlist).items():
+        values = [value for name, value in devices.items() if any(prefix in name.lower() for prefix in prefixes)]
         if not values:
-            raise spice.SimulationError(f"the noise summary has no entry for {device}")
+            raise spice.SimulationError(f"the noise summary has no entry for the csa's {label} device")
         spice.figure(f"share_{label}_pct", sum(values) / whole * 100)
     return 0
 

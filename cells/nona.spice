@@ -22,8 +22,8 @@ Xshaper buf shaped shaper_feedback vref ibias_shaper pt0 pt1 pt2 pt3 gain0 gain1
 * output follower
 Xfollower shaped out ibias_follower vdd vss follower
 
-* estimated wire loads
-Xwire_buf buf vss cparasitic c=40f
+* estimated wire loads of the wires between blocks that are not drawn yet; the csa core's own
+* nets (buf among them) come with its extracted netlist
 Xwire_shaped shaped vss cparasitic c=20f
 Xwire_bias1 ibias_csa vss cparasitic c=30f
 Xwire_bias2 ibias_shaper vss cparasitic c=30f

@@ -20,6 +20,7 @@ The preamplifier has no feedback resistor. A Krummenacher pair compares its outp
 ## First steps
 
 ```
+make layout              # draw the csa core (build/layout/csa.gds) and extract it
 make sim BENCH=pulse     # the channel's 2000 e- pulse at the typical corner
 make test                # the trim procedure's and the measurements' tests
 ```
@@ -34,8 +35,9 @@ make test                # the trim procedure's and the measurements' tests
 | ngspice with OSDI | every simulation |
 | IHP SG13G2 PDK under `PDK_ROOT` | device models |
 | Python 3 with numpy and pytest | command benches, trim procedure, tests |
+| Python 3 with the `klayout` module (`$PYTHON_EXE`) | draws the csa core with the kit's PCells |
 
-`.ci/run` installs make, git, numpy and pytest, prints the pending list, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs make, git, numpy and pytest, prints the pending list, runs `make test`, draws and extracts the csa core with `make layout`, and then runs `signoff run` on each configuration in `signoff/`.
 
 ## Ports
 
@@ -77,6 +79,10 @@ Every figure below comes from the schematic with estimated wire loads, in the `s
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
 
+## Drawn core
+
+The csa core (`cells/csa.spice`) is drawn by `layout/csa.py` with the kit's PCells and checked by `signoff/csa.toml`: 169.9 x 97.6 um (16583 um²), no DRC error in the kit's deck, and an LVS match. Every channel bench now simulates its extraction, Magic's netlist with its 206 transistor fingers merged into one device per transistor (`layout/merge.py`), which holds 770 fF of wiring. The pulse bench at tt gives 29.38 mV on it against 29.72 mV on the same schematic. The extraction finds 2.33 fF between in and fb, almost all of it the fringe of each Cf unit's top plate onto its own bottom plate; see `doc/failures/layout.md`. `doc/csa_layout.png` (`make layout-png`) shows the layout.
+
 ## Trim
 
 The tester injects 2000 e- through its own 1 pF calibration capacitor at 27 C and 3.3 V with both codes at 8, reads the output's height and peaking time, and runs `python3 -m nona.trim readings.csv`. The procedure returns both codes from tables of each code's gain and peak, fitted to the trim bench's code table at the typical corner. It refuses a missing, swapped or garbled reading.
@@ -86,6 +92,7 @@ The tester injects 2000 e- through its own 1 pF calibration capacitor at 27 C an
 | folder | contents |
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block (`csa`, `shaper`, `follower`, `bias`) and `nona.spice`, which wires them |
+| `layout/` | the script that draws the csa core, the one that merges its extracted fingers, and the one that draws its picture |
 | `benches/` | ngspice decks and command benches, and the bench fixture |
 | `nona/` | the trim procedure, the measurements and the command benches' deck builder |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
