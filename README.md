@@ -81,7 +81,7 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Drawn core
 
-The csa core (`cells/csa.spice`) is drawn by `layout/csa.py` with the kit's PCells and checked by `signoff/csa.toml`: 169.9 x 97.6 um (16583 um²), no DRC error in the kit's deck, and an LVS match. Every channel bench now simulates its extraction, Magic's netlist with its 206 transistor fingers merged into one device per transistor (`layout/merge.py`), which holds 770 fF of wiring. The pulse bench at tt gives 29.38 mV on it against 29.72 mV on the same schematic. The extraction finds 2.33 fF between in and fb, almost all of it the fringe of each Cf unit's top plate onto its own bottom plate; see `doc/failures/layout.md`. `doc/csa_layout.png` (`make layout-png`) shows the layout.
+The csa core (`cells/csa.spice`) is drawn by `layout/csa.py` with the kit's PCells and checked by `signoff/csa.toml`: 169.9 x 97.6 um (16583 um²), no DRC error in the kit's deck, and an LVS match. Every channel bench now simulates its extraction, Magic's netlist with its 206 transistor fingers merged into one device per transistor or pair of dummies (`layout/merge.py`), which holds 770 fF of wiring. The pulse bench at tt gives 29.38 mV on it against 29.72 mV on the same schematic. The extraction finds 2.33 fF between in and fb, all of it inside the capacitor array, mostly the fringe of the Cf units' top plates onto their own bottom plates; see `doc/failures/layout.md`. `doc/csa_layout.png` (`make layout-png`) shows the layout.
 
 ## Trim
 

@@ -57,13 +57,18 @@ netlist at all three corners, settled near vref in all three cases.
 ## What is not fixed
 
 - Between in and fb the extraction finds 2.33 fF, against the 1 fF that the architecture asks
-  for. Nearly all of it is inside the array: each Cf unit's top plate (the PCell's TopMetal1
-  comes to 10 nm of the MIM edge) fringes onto its own bottom plate's 0.6 um Metal5 border,
-  which MIM.c requires, and each unit's one TopMetal1 bridge to its neighbour crosses that
-  border. No other wiring runs near in: in to amp and to buf is 0, in to sense 0.10 fF (the reset
+  for, all of it inside the array. Drawn without the five TopMetal1 bridges that join the Cf
+  units' top plates to the rest of in, the same layout gives 0.63 fF (`signoff run --only pex
+  -D extracted=` on a copy), so 1.7 fF belongs to the Cf units' own top plates and their
+  bridges: the PCell's TopMetal1 comes to 10 nm of the MIM edge and fringes onto the unit's own
+  0.6 um Metal5 border, which MIM.c requires, and each bridge crosses that border once. The other
+  0.63 fF is the neighbouring Ctest units' top plates fringing onto the Cf plates. No wiring
+  outside the array comes near in: in to amp and to buf is 0, in to sense 0.10 fF (the reset
   pair itself). The cap_cmim model already has a perimeter term (CJSW, 40 aF/um), so part of
-  the 2.33 fF counts the same field twice. The csa bench's step for 2000 e- is 1.6% lower on the
-  extracted core than on the schematic at tt.
+  the 2.33 fF counts the same field twice. On the csa bench the step for 2000 e- is 1.8% lower on
+  the extracted core than on the schematic (5.898 against 6.007 mV at tt, 5.417 against 5.508
+  at slow_cold, 6.458 against 6.585 at fast_hot, with the csa bench of the reset branch's
+  working copy, which no longer probes a device by name).
 - benches/csa.sp reads the compensation transistor's current as @n.xcsa.xmcomp..., a device
   name that the extraction does not keep, so its icomp measure is 0 and signoff takes no figure
   from that bench on the drawn core; the change to that bench is another worker's.
