@@ -1,22 +1,9 @@
 #!/usr/bin/env python3
-"""Draw the csa core of cells/csa.spice with IHP's PCells: build/layout/csa.gds.
+"""Draw the csa core of cells/csa.spice with IHP's PCells into build/layout/csa.gds.
 
-Run with $PYTHON_EXE (make layout). The floorplan, top to bottom:
-
-  row A  PMOS on the vdd well: cascode, input transistor (one 140-finger device), boost load,
-         buffer source; the buffer on a well of its own (body at buf)
-  row B  PMOS of the reset mirror and the slow loop, interdigitated with dummies, and the
-         standing source into in beside the mirror
-  row C  NMOS: bleed sink, cascode, booster, load sink, the tails and mirrors of the reset and
-         slow loops, the reset pair (interdigitated with dummies) and the compensation device
-  row D  the two rppd degenerations, the output capacitor, the hold capacitors and the array
-         of 21 cap_cmim units of Cf and Ctest with its ring of dummy units
-
-Every row has its tap row on top (the rail of its sources), horizontal Metal2 tracks between
-that rail and the devices for the source and drain strips, and Metal2 tracks under the devices
-for the gates. Metal3 verticals join the rows. `in` runs as the input transistor's gate bus,
-one Metal3 spine down its right end, the two short tracks of the reset devices and the array's
-TopMetal1; amp, fb, sense and buf stay away from it, behind vdd or vss.
+We keep `in` on the input transistor's gate bus, one Metal3 spine and the array's TopMetal1,
+with amp, fb, sense and buf behind vdd or vss, because each fF between in and the output side
+adds 2% to Cf.
 """
 
 import os

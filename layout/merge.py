@@ -1,15 +1,9 @@
 #!/usr/bin/env python3
 """Merge the parallel fingers of Magic's extraction of the csa into one transistor each.
 
-    python3 layout/merge.py MAGIC.spice MERGED.spice
-
-Magic writes every finger of a multi-finger transistor as a device of its own: 140 for the input
-transistor alone, and about 200 in the core. They are in parallel, on the same four nets with the
-same length, so one instance with the summed width, junction areas and perimeters and the summed
-finger count (ng) is the same circuit, and ngspice runs the channel benches about four times
-faster with it. Nothing else changes: the wiring capacitors, resistors and every other device are
-copied as Magic wrote them. signoff checks that the result still matches the schematic and holds
-Magic's capacitance (extracted = ... in the configurations).
+Magic writes each finger as its own device, about 200 in the core, and the channel benches run
+about four times faster with one instance of summed width, areas, perimeters and ng. Wiring
+capacitors and every other device are copied as Magic wrote them.
 """
 
 import re
