@@ -27,8 +27,8 @@ CONTRIBUTORS = {
 
 def main():
     corner = spice.Corner()
-    reading, codes = spice.tester_trim(corner, CHARGE_E)
-    print(f"tester reading {reading.amplitude_mv:.3f} mV, {reading.peaking_us:.4f} us; codes pt {codes.pt}, gain {codes.gain}")
+    _, _, codes = spice.tester_trim(corner, CHARGE_E)
+    print(f"codes pt {codes.pt}, gain {codes.gain}")
     header = corner.header_at()
 
     # gain at the trimmed codes

@@ -10,8 +10,8 @@ CHARGES_E = (500, 2000, 4000, 6000, 8000)
 
 def main():
     corner = spice.Corner()
-    reading, codes = spice.tester_trim(corner)
-    print(f"tester reading {reading.amplitude_mv:.3f} mV, {reading.peaking_us:.4f} us; codes pt {codes.pt}, gain {codes.gain}")
+    _, _, codes = spice.tester_trim(corner)
+    print(f"codes pt {codes.pt}, gain {codes.gain}")
     header = corner.header_at()
 
     heights = []

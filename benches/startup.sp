@@ -41,7 +41,7 @@ set bias_node = xdut.xchannel.ibias_csa
 
 * currents at the operating point, each as a signal proportional to it
 save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-+ @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids]
 + @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 + @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 op
@@ -49,7 +49,7 @@ let op_idd = -i(vsup)
 let op_bleed = v(xdut.xchannel.xcsa.sbleed)
 let op_load = v(xdut.xchannel.xcsa.sload)
 let op_ref_csa = 2*@n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-let op_ref_shaper = 2*@n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
+let op_ref_shaper = 7*abs(@n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids]) - abs(@n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids])
 let op_ref_follower = 2*@n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 let op_reset = @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 set op_plot = $curplot
@@ -62,7 +62,7 @@ alterparam supply_start=0
 reset
 option gmin=$gmin_now
 save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-+ @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids]
 + @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 + @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 tran 50n 400u 0 1u
@@ -71,7 +71,7 @@ let idd = -i(vsup)
 let bleed = v(xdut.xchannel.xcsa.sbleed)
 let load = v(xdut.xchannel.xcsa.sload)
 let ref_csa = 2*@n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-let ref_shaper = 2*@n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
+let ref_shaper = 7*abs(@n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids]) - abs(@n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids])
 let ref_follower = 2*@n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 let reset = @n.xdut.xchannel.xcsa.xmrdiode.nsg13_hv_nmos[ids]
 let amp = abs(v(xdut.amp) - v(vref))/30m

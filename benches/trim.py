@@ -17,13 +17,23 @@ def measure(corner, header, pt, gain, name):
 
 def main():
     corner = spice.Corner()
-    reading, codes = spice.tester_trim(corner, CHARGE_E)
-    print(f"tester reading {reading.amplitude_mv:.3f} mV, {reading.peaking_us:.4f} us; codes pt {codes.pt}, gain {codes.gain}")
+    centre, second, codes = spice.tester_trim(corner, CHARGE_E)
+    print(f"tester readings {centre.amplitude_mv:.3f} mV, {centre.peaking_us:.4f} us at the centre codes; "
+          f"{second.amplitude_mv:.3f} mV, {second.peaking_us:.4f} us at pt {second.pt}; "
+          f"codes pt {codes.pt}, gain {codes.gain}")
     header = corner.header_at()
 
     # trimmed and centre codes at the corner
-    gain, peaking = measure(corner, header, codes.pt, codes.gain, "trimmed")
-    untrimmed, _ = measure(corner, header, trim.CENTRE, trim.CENTRE, "centre")
+    # Where the corner is the tester's own condition, its readings are these runs already.
+    tester_condition = corner.temp == 27 and corner.vdd == 3.3
+    if tester_condition and codes.gain == trim.CENTRE:
+        gain, peaking = second.gain_v_per_fc, second.peaking_us
+    else:
+        gain, peaking = measure(corner, header, codes.pt, codes.gain, "trimmed")
+    if tester_condition:
+        untrimmed = centre.gain_v_per_fc
+    else:
+        untrimmed, _ = measure(corner, header, trim.CENTRE, trim.CENTRE, "centre")
     spice.figure("peaking_us", peaking)
     spice.figure("gain_v_per_fc", gain)
     spice.figure("gain_untrimmed_v_per_fc", untrimmed)

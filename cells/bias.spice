@@ -98,8 +98,23 @@ xrc8 rc7 vss vss rppd w=0.5u l=68.5u
 
 * reference outputs
 xout_csa ibias_csa ptat ctat vdd bias_output
-xout_shaper ibias_shaper ptat ctat vdd bias_output
 xout_follower ibias_follower ptat ctat vdd bias_output
+
+* shaper reference, seven PTAT units less one CTAT unit, 5.3 uA at 27 C
+* The shaper pair runs in weak inversion, so its gm is I/(n kT/q) and the
+* loop gain at 1/tau follows I/T. This current rises a little faster than T,
+* so the shaper gains about 0.8% from 27 to 85 C, which offsets what the csa
+* and its buffer lose there.
+xshaper_ptat1 ibias_shaper ptat vdd vdd bias_punit
+xshaper_ptat2 ibias_shaper ptat vdd vdd bias_punit
+xshaper_ptat3 ibias_shaper ptat vdd vdd bias_punit
+xshaper_ptat4 ibias_shaper ptat vdd vdd bias_punit
+xshaper_ptat5 ibias_shaper ptat vdd vdd bias_punit
+xshaper_ptat6 ibias_shaper ptat vdd vdd bias_punit
+xshaper_ptat7 ibias_shaper ptat vdd vdd bias_punit
+xshaper_ctat_feed ctat_sink ctat vdd vdd bias_punit
+xshaper_ctat_diode ctat_sink ctat_sink vss vss bias_dunit
+xshaper_ctat_sink ibias_shaper ctat_sink vss vss bias_dunit
 
 * reset tail, first step 1/2
 xdiv_top1 div_mid ptat vdd vdd bias_punit

@@ -160,9 +160,10 @@ Xbias_sink pmos_cascode_bias nmos_bias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.
 Xbias_pmos_resistor pmos_bias pmos_cascode_bias vss resistor_segment r=70k
 Xbias_pmos_diode pmos_bias pmos_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* tail, 40 uA
-* Most of the budget goes to the pair. Cf2 is the load, and the loop gain at
-* 1/tau is only beta times GBW over 145 kHz.
+* tail, 42 uA at 27 C, rising with temperature
+* Most of the budget goes to the pair. Rf loads the output, so the loop gain
+* at 1/tau is about gm over the input units' admittance, near 18. The bias
+* block's reference rises faster than T to hold it up when hot.
 Xtail tail nmos_bias vss vss sg13_hv_nmos w=64u l=2u ng=1 as=21.76p ad=21.76p ps=128.68u pd=128.68u
 
 * input pair, wide for weak inversion and a low Vgs at slow_cold

@@ -173,11 +173,23 @@ def height(time, voltage):
 
 
 def tester_trim(corner, charge_e=2000):
-    """Trim as the tester does: at 27 C and 3.3 V, at this corner's process and mismatch."""
+    """Trim as the tester does, at 27 C and 3.3 V, at this corner's process and mismatch.
+
+    The first reading at the centre codes gives pt, the second at pt and gain 8 the gain code.
+    Returns both readings and the codes.
+    """
     from nona import trim
 
     header = corner.header_at(temp=27, vdd=3.3)
-    time, voltage = pulse(corner, header, trim.CENTRE, trim.CENTRE, charge_e, "calibration", "tester")
-    amplitude, peaking = height(time, voltage)
-    reading = trim.Reading(amplitude_mv=amplitude * 1e3, peaking_us=peaking * 1e6, charge_e=charge_e)
-    return reading, trim.solve(reading)
+
+    def reading(pt, name):
+        time, voltage = pulse(corner, header, pt, trim.CENTRE, charge_e, "calibration", name)
+        amplitude, peaking = height(time, voltage)
+        return trim.Reading(amplitude_mv=amplitude * 1e3, peaking_us=peaking * 1e6, charge_e=charge_e,
+                            pt=pt, gain=trim.CENTRE)
+
+    # a second reading at pt 8 would repeat the first
+    centre = reading(trim.CENTRE, "tester")
+    pt = trim.solve_peaking(centre).pt
+    second = centre if pt == trim.CENTRE else reading(pt, "tester_pt")
+    return centre, second, trim.solve(centre, second)

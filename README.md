@@ -79,7 +79,17 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Trim
 
-The tester injects 2000 e- through its own 1 pF calibration capacitor at 27 C and 3.3 V with both codes at 8, reads the output's height and peaking time, and runs `python3 -m nona.trim readings.csv`. The procedure returns both codes from tables of each code's gain and peak, fitted to the trim bench's code table at the typical corner. It refuses a missing, swapped or garbled reading.
+The tester injects 2000 e- through its own 1 pF calibration capacitor at 27 C and 3.3 V and takes two readings. The first, at both codes 8, gives the output's height and peaking time, and `python3 -m nona.trim readings.csv` returns pt from it. The tester applies pt, keeps gain 8, reads the height again and adds that row to the file. The procedure then returns both codes, with the gain code solved from the second reading, because the pt code moves the gain by up to 4% in a way no table holds. A die whose pt stays 8 needs no second reading. The file has one reading a row:
+
+| column | content |
+| --- | --- |
+| die | the die's name |
+| pt, gain | the codes the reading was taken at |
+| amplitude_mv | pulse height above the baseline, mV |
+| peaking_us | time from the charge step to the peak, us |
+| charge_e | injected charge, electrons |
+
+The procedure refuses a missing, swapped or garbled reading, a second reading at other codes than the ones it returned, and a second reading that does not follow the first (more than 5% off its predicted peaking or 6% off the first height). Its tables of each code's gain and peak are fitted to the trim bench's code table at the typical corner.
 
 ## Layout of the project
 

@@ -4,6 +4,8 @@
 
 The first cut gave 4.84 uA at tt and 27 C (bench bias). We shortened the eight rppd segments of the Vgs/R branch from 72 um to 68.5 um, which raised the CTAT share by 5%. The bench now gives 5.00 uA at tt, 4.61 uA at slow_cold (-40 C) and 5.37 uA at fast_hot (85 C), inside the 20% target. The block draws 20.4 uA at tt. These targets are met.
 
+The shaper's reference no longer follows that flat law. It takes seven PTAT units less one CTAT unit, mirrored through an NMOS pair, so that the shaper's loop gain rises with temperature and offsets the gain that the csa and its buffer lose when hot (see the shaper's note). In an operating-point run of the bias block alone it gives 4.0, 5.26 and 6.35 uA at -40, 27 and 85 C at tt, and 4.4 uA at slow_cold and 27 C.
+
 ## Reset tail current over corners
 
 The target is 0.35 nA within 25% at pt = 8. The first cut gave 0.377 nA at tt, so we changed the divider's second step from 1/7 to 2/15 (bench bias). It now gives 0.352 nA at tt and 27 C, 0.236 nA at slow_cold and -40 C (-33%), and 0.478 nA at fast_hot and 85 C (+37%). This misses at both ends.

@@ -13,3 +13,11 @@ With the fitted tables the trim bench at tt gave 1.018 us and 0.0972 V/fC after 
 ## Gain row at 85 C
 
 After the shaper's resistors were lowered by 13% (see the shaper's failure note), the trim bench at tt picked pt 7 and gain 8 and gave 1.012 us and 0.0977 V/fC at 27 C, 0.975 us and 0.0990 V/fC at -40 C, and 1.050 us and 0.0964 V/fC at 85 C. The peaking row now holds at tt, but the gain row misses at 85 C by 0.6%. Two things add up. The gain falls by about 1.3% from 27 to 85 C, and the step from pt 8 to pt 7 costs 1.8% of gain where the smooth table predicts 0.3%, so the die sits 2.3% low at 27 C already. The tables were refitted to this run. This is the second recorded attempt on the gain row, and it stays pending. The next attempt is to give the input and feedback strings their own segment ratios (see the shaper's failure note), which removes the step at the pt code's carry.
+
+## Two readings
+
+The third attempt changes the procedure itself. The tester reads height and peaking at the centre codes, and the procedure returns pt from that reading alone. The tester then applies pt, keeps gain 8, and reads the height again. The procedure returns the gain code from this second reading, so the gain that pt leaves is measured and no longer predicted, and the third table is gone. It refuses a second reading taken at other codes than the ones it asked for, and one whose peaking lies more than 5% from the prediction or whose height lies more than 6% from the first, since such a reading belongs to another die or to the other step. A die whose first reading lands on pt 8 needs no second reading.
+
+The trim bench at tt (schematic, with the shaper reference of the shaper's note) read 31.932 mV and 1.0229 us at the centre codes, picked pt 7, and read 31.373 mV at pt 7, 1.75% lower. It picked gain 9 and gave 0.1001 V/fC at 27 C, where the single reading had left 0.0977 V/fC. The results at every corner are in the shaper's note, under the drift over temperature.
+
+The second reading costs one more channel transient in each run of the trim, enc and linearity benches whose die needs a pt other than 8. The trim bench takes its centre and trimmed figures from the tester's own runs where the corner is the tester's condition (27 C and 3.3 V), which saves one or two runs at tt.
