@@ -18,6 +18,6 @@ After the shaper's resistors were lowered by 13% (see the shaper's failure note)
 
 The third attempt changes the procedure itself. The tester reads height and peaking at the centre codes, and the procedure returns pt from that reading alone. The tester then applies pt, keeps gain 8, and reads the height again. The procedure returns the gain code from this second reading, so the gain that pt leaves is measured and no longer predicted, and the third table is gone. It refuses a second reading taken at other codes than the ones it asked for, and one whose peaking lies more than 5% from the prediction or whose height lies more than 6% from the first, since such a reading belongs to another die or to the other step. A die whose first reading lands on pt 8 needs no second reading.
 
-The trim bench at tt (schematic, with the shaper reference of the shaper's note) read 31.932 mV and 1.0229 us at the centre codes, picked pt 7, and read 31.373 mV at pt 7, 1.75% lower. It picked gain 9 and gave 0.1001 V/fC at 27 C, where the single reading had left 0.0977 V/fC. The results at every corner are in the shaper's note, under the drift over temperature.
+The trim bench at tt (schematic, with the shaper reference of the shaper's note) read 31.932 mV and 1.0229 us at the centre codes, picked pt 7, and read 31.373 mV at pt 7, 1.75% lower. It picked gain 9 and gave 0.1001 V/fC at 27 C, where the single reading had left 0.0977 V/fC. The six mismatch samples of the same bench at tt and 27 C all picked pt 7 and gain 9 and gave 0.0998 to 0.1007 V/fC. The results at every corner are in the shaper's note, under the drift over temperature.
 
 The second reading costs one more channel transient in each run of the trim, enc and linearity benches whose die needs a pt other than 8. The trim bench takes its centre and trimmed figures from the tester's own runs where the corner is the tester's condition (27 C and 3.3 V), which saves one or two runs at tt.
