@@ -46,14 +46,14 @@ set bias_node = xdut.xchannel.ibias_csa
 
 * currents at the operating point, each as a signal proportional to it
 save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-+ @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids]
 + @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 op
 let op_idd = -i(vsup)
 let op_bleed = v(xdut.xchannel.xcsa.sbleed)
 let op_load = v(xdut.xchannel.xcsa.sload)
 let op_ref_csa = 2*@n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-let op_ref_shaper = 2*@n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
+let op_ref_shaper = 7*abs(@n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids]) - abs(@n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids])
 let op_ref_follower = 2*@n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 let op_reset_v = v(xdut.xchannel.ireset)
 let op_reset = 1
@@ -67,7 +67,7 @@ alterparam supply_start=0
 reset
 option gmin=$gmin_now
 save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-+ @n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids]
 + @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 tran 50n 400u 0 1u
 
@@ -75,7 +75,7 @@ let idd = -i(vsup)
 let bleed = v(xdut.xchannel.xcsa.sbleed)
 let load = v(xdut.xchannel.xcsa.sload)
 let ref_csa = 2*@n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-let ref_shaper = 2*@n.xdut.xchannel.xbias.xout_shaper.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_shaper.xc1.xm.nsg13_hv_pmos[ids]
+let ref_shaper = 7*abs(@n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids]) - abs(@n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids])
 let ref_follower = 2*@n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] + 3*@n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 * reset tail from its diode's gate, exponential in weak inversion
 let reset = exp((v(xdut.xchannel.ireset) - {$op_plot}.op_reset_v)/v(slope))
