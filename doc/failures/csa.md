@@ -36,7 +36,7 @@ The compensation transistor can only sink. With the first-cut pair (1u/0.45u) an
 
 Our row `reset_offset` on the whole channel (reset_offset bench, slow_cold, -40 C, six fixed-seed samples, schematic) fails on the first-cut core. It reads 6.94, 7.26, 21.13, -6.36 and -6.12 mV in samples 1 to 4 and 6, and sample 5 finds no operating point with the csa output near vref.
 
-We took both fixes the architecture names, in part each. A PMOS of 1u/4u on the slow loop's tail diode sources about 155 pA into `in` at all three corners, and the pair (2u/2u) and mirror (1u/2u) were enlarged to bring the offset current to about 30 pA at one sigma. The slow transconductor sets the output's offset from vref, so its pair went to 2u/4u and its mirror to 1u/8u. In the same seeded runs (seeds 1 to 12) the compensation then carries 130 to 258 pA and the output sits within 8 mV of vref. Our row `reset_offset` on the whole channel gives:
+We took both fixes that the channel architecture names under Continuous reset, in part each. A PMOS of 1u/4u on the slow loop's tail diode sources about 155 pA into `in` at all three corners, and the pair (2u/2u) and mirror (1u/2u) were enlarged to bring the offset current to about 30 pA at one sigma. The slow transconductor sets the output's offset from vref, so its pair went to 2u/4u and its mirror to 1u/8u. In the same seeded runs (seeds 1 to 12) the compensation then carries 130 to 258 pA and the output sits within 8 mV of vref. Our row `reset_offset` on the whole channel gives:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 |
 | --- | --- | --- | --- | --- | --- | --- |

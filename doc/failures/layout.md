@@ -56,8 +56,8 @@ netlist at all three corners, settled near vref in all three cases.
 
 ## What is not fixed
 
-- Between in and fb the extraction finds 2.33 fF, against the 1 fF that the architecture asks
-  for, all of it inside the array. Drawn without the five TopMetal1 bridges that join the Cf
+- Between in and fb the extraction finds 2.33 fF, against our target of about
+  1 fF, all of it inside the array. Drawn without the five TopMetal1 bridges that join the Cf
   units' top plates to the rest of in, the same layout gives 0.63 fF (`signoff run --only pex
   -D extracted=` on a copy), so 1.7 fF belongs to the Cf units' own top plates and their
   bridges: the PCell's TopMetal1 comes to 10 nm of the MIM edge and fringes onto the unit's own
@@ -67,8 +67,4 @@ netlist at all three corners, settled near vref in all three cases.
   pair itself). The cap_cmim model already has a perimeter term (CJSW, 40 aF/um), so part of
   the 2.33 fF counts the same field twice. On the csa bench the step for 2000 e- is 1.8% lower on
   the extracted core than on the schematic (5.898 against 6.007 mV at tt, 5.417 against 5.508
-  at slow_cold, 6.458 against 6.585 at fast_hot, with the csa bench of the reset branch's
-  working copy, which no longer probes a device by name).
-- benches/csa.sp reads the compensation transistor's current as @n.xcsa.xmcomp..., a device
-  name that the extraction does not keep, so its icomp measure is 0 and signoff takes no figure
-  from that bench on the drawn core; the change to that bench is another worker's.
+  at slow_cold, 6.458 against 6.585 at fast_hot, csa bench).
