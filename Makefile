@@ -49,6 +49,8 @@ pending:
 CROSSINGS = ss_cold_bcs,ff_hot_low_wcs,tt_wcs,tt_bcs
 crossings: $(LAYOUT)
 	@mkdir -p build
+	git describe --always --dirty > build/crossings.commit
 	signoff sim crossings/crossings.toml csa shaper follower bias --corner $(CROSSINGS) -j 4 \
 		--out build/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status
-	$(PYTHON) crossings/report.py build/crossings $$(cat build/crossings.status) > doc/crossings.md
+	$(PYTHON) crossings/report.py build/crossings $$(cat build/crossings.status) \
+		$$(cat build/crossings.commit) > doc/crossings.md

@@ -3,7 +3,6 @@
 import csv
 import pathlib
 import re
-import subprocess
 import sys
 
 CORNERS = {
@@ -73,9 +72,10 @@ def row_table(out):
 
 def main():
     out = pathlib.Path(sys.argv[1])
-    status = sys.argv[2] if len(sys.argv) > 2 else "unknown"
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    if len(sys.argv) != 4:
+        print("usage: report.py RUN_FOLDER EXIT_STATUS COMMIT", file=sys.stderr)
+        return 2
+    status, commit = sys.argv[2], sys.argv[3]
     corner_rows = "\n".join(f"| {name} | {text} |" for name, text in CORNERS.items())
     table = (out / "spec" / "table.md")
     verdicts = table.read_text() if table.exists() else "The run left no verdict table."
