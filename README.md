@@ -25,7 +25,7 @@ make sim BENCH=pulse     # the channel's 2000 e- pulse at the typical corner
 make test                # the trim procedure's and the measurements' tests
 ```
 
-`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does.
+`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does. `make crossings` runs the block benches at the specification's crossings and writes `doc/crossings.md`.
 
 ## What the project needs
 
@@ -37,13 +37,13 @@ make test                # the trim procedure's and the measurements' tests
 | Python 3 with numpy and pytest | command benches, trim procedure, tests |
 | Python 3 with the `klayout` module (`$PYTHON_EXE`) | draws the csa core with the kit's PCells |
 
-`.ci/run` installs make, git, numpy and pytest, prints the pending list, runs `make test`, draws and extracts the csa core with `make layout`, and then runs `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs make, git, numpy, pytest and klayout, prints the pending list, runs `make test`, draws and extracts the csa core with `make layout`, and then runs `signoff run` on each configuration in `signoff/`.
 
 ## Ports
 
 | pin | direction | level | function |
 | --- | --- | --- | --- |
-| vdd, vss | supply | 2.7 to 3.6 V | analog supply and ground. The input transistor's source is at vdd, so white noise on vdd must stay under 25.9 nV/√Hz from 100 Hz to 100 MHz, which would add 100 e- rms (enc bench, tt, schematic) |
+| vdd, vss | supply | 2.7 to 3.6 V | analog supply and ground. The input transistor's source is at vdd, so white noise on vdd must stay under 36.2 nV/√Hz from 100 Hz to 100 MHz, which would add 100 e- rms (enc bench, tt, extracted core) |
 | vref | input | 1.2 V | reference for the csa output and the shaper baseline. It drives gates only |
 | in | input | about vdd - 0.6 V | detector anode. The detector's cathode must be decoupled to vdd, not to ground |
 | test | input | 0 V, 2 mV step | a 2 mV step through the 0.16 pF test capacitor gives 2000 e- |
@@ -53,35 +53,39 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the `signoff run signoff/nona.toml` that `.ci/run` made on a fresh clone at commit bc20107, which ended SIGNOFF OPEN in 22 minutes on 8 cores. No block is drawn yet, so nothing here is from an extracted layout, and the Verilog-A model is not built. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations in the work tree at commit df186c3, whose circuits are those of this commit. It ended SIGNOFF OPEN for both, and the channel's run took 20 minutes on 8 cores. The Verilog-A model is not built. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
-| row | limit | figure | corner | status | source | run |
-| --- | --- | --- | --- | --- | --- | --- |
-| function_typical | 27.2 to 33.2 mV | 29.49 mV | tt | met | schematic | CI run of bc20107 |
-| function | 21.1 to 39.3 mV | 28.10 to 30.90 mV | all three | met | schematic | CI run of bc20107 |
-| enc | at most 300 e- rms | 246.8 e- rms worst (150 to 247) | slow_cold, 85 C | met | schematic | CI run of bc20107 |
-| enc_stretch | at most 200 e- rms | 186.7 e- rms | tt | met (stretch) | schematic | CI run of bc20107 |
-| peaking | 0.94 to 1.06 us | 0.956 to 1.050 us | all, -40 to 85 C | met | schematic | CI run of bc20107 |
-| gain | 0.097 to 0.103 V/fC | 0.0964 to 0.1005 V/fC | tt and slow_cold at 85 C miss | unmet, pending | schematic | CI run of bc20107 |
-| gain_mismatch | 0.097 to 0.103 V/fC | 0.0980 to 0.0983 V/fC | tt, six samples | met | schematic | CI run of bc20107 |
-| gain_untrimmed | 0.085 to 0.115 V/fC | 0.0930 to 0.1068 V/fC | all three | met (stretch) | schematic | CI run of bc20107 |
-| selftest_charge | 1700 to 2300 e- | 1821 to 2209 e- | all three | met (stretch) | schematic | CI run of bc20107 |
-| linearity | at most 1% of full scale | 0.021% worst | slow_cold | met | schematic | CI run of bc20107 |
-| preamp_pm | at least 55 deg | 89.0 deg worst | slow_cold, 2 pF | met | schematic | CI run of bc20107 |
-| shaper_pm | at least 55 deg | 96.6 deg worst | slow_cold | met | schematic | CI run of bc20107 |
-| reset_pm | at least 55 deg | 85.3 deg worst | slow_cold, 85 C | met | schematic | CI run of bc20107 |
-| startup | at most 20 us | 391 us at fast_hot; no figure at tt and slow_cold, where the csa has not started by the end of the 400 us run | -40 C | unmet, pending | schematic | CI run of bc20107 |
-| supply_current | at most 0.6 mA | 0.509 mA | tt | met | schematic | CI run of bc20107 |
-| model_agreement | at most 3% | no model yet | | not built, pending | none | none |
-| reset_decay_31pa (ours) | 8 to 12 us | 9.83 to 13.77 us | slow_cold misses | unmet, pending | schematic | CI run of bc20107 |
-| reset_decay_1na (ours) | 8 to 12 us | 9.18 to 12.16 us | slow_cold misses | unmet, pending | schematic | CI run of bc20107 |
-| gain_step (ours) | 1.6 to 3.2% | 2.23 to 2.28% | all three | met | schematic | CI run of bc20107 |
+| row | limit | figure | corner | status | source |
+| --- | --- | --- | --- | --- | --- |
+| function_typical | 27.2 to 33.2 mV | 29.43 mV | tt | met | extracted core |
+| function | 21.1 to 39.3 mV | 27.53 to 31.16 mV | all three | met | extracted core |
+| enc | at most 300 e- rms | 146.8 to 241.5 e- rms, worst at slow_cold and 85 C | all, -40 to 85 C | met | extracted core |
+| enc_stretch | at most 200 e- rms | 181.6 e- rms | tt | met (stretch) | extracted core |
+| peaking | 0.94 to 1.06 us | 0.968 to 1.042 us | all, -40 to 85 C | met | extracted core |
+| gain | 0.097 to 0.103 V/fC | 0.0985 to 0.0994 V/fC | all, -40 to 85 C | met | extracted core |
+| gain_mismatch | 0.097 to 0.103 V/fC | 0.0989 to 0.1008 V/fC | tt, six samples | met | extracted core |
+| gain_untrimmed | 0.085 to 0.115 V/fC | 0.0907 to 0.1074 V/fC | all three | met (stretch) | extracted core |
+| selftest_charge | 1700 to 2300 e- | 1916 to 2304 e-, over at slow_cold | all three | missed (stretch, listed) | extracted core |
+| linearity | at most 1% of full scale | 0.016 to 0.021% | all three | met | extracted core |
+| preamp_pm | at least 55 deg | 87.1 deg worst | slow_cold, 2 pF | met | extracted core |
+| shaper_pm | at least 55 deg | 96.5 deg worst | fast_hot | met | extracted core |
+| reset_pm | at least 55 deg | 76.4 deg worst | fast_hot, 85 C | met | extracted core |
+| startup | at most 20 us | no figure, the bench stops with timestep too small during the ramp | -40 C | unmet, pending | extracted core |
+| supply_current | at most 0.6 mA | 0.514 mA | tt | met | extracted core |
+| model_agreement | at most 3% | no model yet | | not built, pending | none |
+| reset_decay_31pa (ours) | 8 to 12 us | 8.97 to 10.77 us | all three | met | extracted core |
+| reset_decay_1na (ours) | 8 to 12 us | 8.41 to 10.22 us | all three | met | extracted core |
+| reset_offset (ours) | -20 to 20 mV | -6.34 to 4.39 mV | slow_cold, -40 C, six samples | met | extracted core |
+| gain_step (ours) | 1.6 to 3.2% | 2.23 to 2.28% | all three | met | extracted core |
+| step_2000e (csa, ours) | 5.2 to 7.1 mV | 5.42 to 6.46 mV | all three | met on the extracted core, pending while csa_bias is undrawn | extracted core |
 
-Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
+Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The block benches were also run once at the specification's crossings (`make crossings`, recorded in `doc/crossings.md`). There the reset decay leaves our 8 to 12 us window at ss with bcs passives and -40 C and at ff with wcs passives, 2.7 V and 85 C, which is listed too.
 
 ## Drawn core
 
-The csa core (`cells/csa.spice`) is drawn by `layout/csa.py` with the kit's PCells and checked by `signoff/csa.toml`: 169.9 x 97.6 um (16583 um²), no DRC error in the kit's deck, and an LVS match. Every channel bench now simulates its extraction, Magic's netlist with its 206 transistor fingers merged into one device per transistor or pair of dummies (`layout/merge.py`), which holds 770 fF of wiring. The pulse bench at tt gives 29.38 mV on it against 29.72 mV on the same schematic. The extraction finds 2.33 fF between in and fb, all of it inside the capacitor array, mostly the fringe of the Cf units' top plates onto their own bottom plates; see `doc/failures/layout.md`. `doc/csa_layout.png` (`make layout-png`) shows the layout.
+The csa core (`cells/csa.spice`) is drawn by `layout/csa.py` with the kit's PCells, and `signoff/csa.toml` checks it. It measures 169.9 by 97.6 um (16583 um²), the kit's DRC deck finds no error, and LVS matches. The input transistor is one 140-finger device beside `in`. The reset pair, its mirror and the slow loop's pair are interdigitated between dummies, and the 21 cap_cmim units of Cf and Ctest share one array inside a ring of dummy units.
+
+Magic writes every finger as a device of its own, which made the pulse bench at tt take 3 min 44 s against 30 s on the schematic, so `make layout` merges the parallel fingers into one device each (`layout/merge.py`). signoff checks that the merged netlist still matches the schematic and holds Magic's capacitance, 770 fF of wiring. The pulse bench at tt gives 29.43 mV on the extracted core against 29.78 mV on the schematic of this commit (`signoff sim --schematic`). The extraction finds 2.33 fF between `in` and `fb`, above our target of about 1 fF, all of it inside the capacitor array (see `doc/failures/layout.md`). It lowers the csa's step by about 1.8%, which the trim takes up. `doc/csa_layout.png` (`make layout-png`) shows the layout.
 
 ## Trim
 
@@ -101,10 +105,11 @@ The procedure refuses a missing, swapped or garbled reading, a second reading at
 
 | folder | contents |
 | --- | --- |
-| `cells/` | one SPICE subcircuit a block (`csa`, `shaper`, `follower`, `bias`) and `nona.spice`, which wires them |
+| `cells/` | one SPICE subcircuit a block (`csa`, `csa_bias`, `shaper`, `follower`, `bias`) and `nona.spice`, which wires them |
 | `layout/` | the script that draws the csa core, the one that merges its extracted fingers, and the one that draws its picture |
 | `benches/` | ngspice decks and command benches, and the bench fixture |
 | `nona/` | the trim procedure, the measurements and the command benches' deck builder |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration and report script of `make crossings`, which CI does not run |
 | `tests/` | tests, their cases and the planted faults |
-| `doc/` | design review and the notes on each design failure |
+| `doc/` | design review, the crossings report, the layout's picture and the notes on each design failure |
