@@ -53,7 +53,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations in the work tree at commit df186c3, whose circuits are those of this commit. It ended SIGNOFF OPEN for both, and the channel's run took 20 minutes on 8 cores. The Verilog-A model is not built. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations that `.ci/run` made on a fresh clone at commit 1e91e3d with an empty HOME. It ended SIGNOFF OPEN for both, and the whole CI run took 1365 s on 8 cores. An earlier sign-off in the work tree at commit df186c3, with the same circuits, gave the same table. The Verilog-A model is not built. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
