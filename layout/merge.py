@@ -22,6 +22,18 @@ def number(text):
     return float(match[1]) * SCALE.get(match[2] or "", 1)
 
 
+def oriented(finger, drain):
+    """A finger with its drain on the given net: a flipped one has its junction areas swapped."""
+    words, values = finger
+    if words[1] == drain:
+        return finger
+    swapped = dict(values)
+    for one, other in (("ad", "as"), ("pd", "ps")):
+        if one in values and other in values:
+            swapped[one], swapped[other] = values[other], values[one]
+    return words[:1] + [words[3], words[2], words[1]] + words[4:], swapped
+
+
 def merge(lines):
     """The lines with each group of parallel MOS fingers written as one device at the first one's place."""
     groups, order = {}, []
@@ -43,7 +55,7 @@ def merge(lines):
         if isinstance(item, str):
             out.append(item)
             continue
-        fingers = groups[item]
+        fingers = [oriented(finger, groups[item][0][0][1]) for finger in groups[item]]
         words, values = fingers[0]
         total = {key: sum(number(v[key]) for _, v in fingers) for key in SUMMED if all(key in v for _, v in fingers)}
         merged = dict(values) | {key: f"{value:.6g}" for key, value in total.items()}
