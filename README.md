@@ -53,7 +53,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations that `.ci/run` made on a fresh clone at commit 1e91e3d with an empty HOME. It ended SIGNOFF OPEN for both, and the whole CI run took 1365 s on 8 cores. An earlier sign-off in the work tree at commit df186c3, with the same circuits, gave the same table. The Verilog-A model is not built. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations that `.ci/run` made on a fresh clone at commit 205f4db with an empty HOME. It ended SIGNOFF OPEN for both, and the whole CI run took 1222 s on 8 cores. The Verilog-A model is not built. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
@@ -75,7 +75,7 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | model_agreement | at most 3% | no model yet | | not built, pending | none |
 | reset_decay_31pa (ours) | 8 to 12 us | 8.97 to 10.77 us | all three | met | extracted core |
 | reset_decay_1na (ours) | 8 to 12 us | 8.41 to 10.22 us | all three | met | extracted core |
-| reset_offset (ours) | -20 to 20 mV | -6.34 to 4.39 mV | slow_cold, -40 C, six samples | met | extracted core |
+| reset_offset (ours) | -20 to 20 mV | -6.34 to 4.34 mV | slow_cold, -40 C, six samples | met | extracted core |
 | gain_step (ours) | 1.6 to 3.2% | 2.23 to 2.28% | all three | met | extracted core |
 | step_2000e (csa, ours) | 5.2 to 7.1 mV | 5.42 to 6.46 mV | all three | met on the extracted core, pending while csa_bias is undrawn | extracted core |
 
