@@ -7,8 +7,9 @@ the transient's baseline before trusting it.
 import re
 import sys
 
-from nona import spice, trim
-from nona.measure import (MeasurementError, band_rms, detector_leakage, equivalent_noise_charge,
+from nona import trim
+from testbench import spice
+from testbench.measure import (MeasurementError, band_rms, detector_leakage, equivalent_noise_charge,
                           shot_noise_resistance)
 
 CHARGE_E = 2000

@@ -2,8 +2,9 @@
 
 import sys
 
-from nona import spice, trim
-from nona.measure import MeasurementError, best_line_error
+from nona import trim
+from testbench import spice
+from testbench.measure import MeasurementError, best_line_error
 
 CHARGES_E = (500, 2000, 4000, 6000, 8000)
 

@@ -2,8 +2,9 @@
 
 import sys
 
-from nona import spice, trim
-from nona.measure import MeasurementError
+from nona import trim
+from testbench import spice
+from testbench.measure import MeasurementError
 
 CHARGE_E = 2000
 CHARGE_FC = CHARGE_E * spice.ELECTRON_CHARGE * 1e15

@@ -1,1 +1,1 @@
-"""NONA channel: production trim procedure and the measurements of its testbenches."""
+"""NONA channel: the production trim procedure."""

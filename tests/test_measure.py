@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from nona import measure
+from testbench import measure
 
 TAU = 1e-6
 START = 5e-6

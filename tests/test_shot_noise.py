@@ -9,7 +9,7 @@ import subprocess
 import numpy
 import pytest
 
-from nona import measure
+from testbench import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TAU = 1e-6

@@ -168,7 +168,7 @@ def figure(name, value, digits=5):
 
 
 def height(time, voltage):
-    from nona.measure import pulse_height
+    from testbench.measure import pulse_height
     return pulse_height(time, voltage, EVENT_TIME, EVENT_WINDOW - 0.5e-6)
 
 

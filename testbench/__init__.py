@@ -1,0 +1,1 @@
+"""Deck builder and measurements of the NONA command benches."""

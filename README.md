@@ -108,7 +108,8 @@ The procedure refuses a missing, swapped or garbled reading, a second reading at
 | `cells/` | one SPICE subcircuit a block (`csa`, `csa_bias`, `shaper`, `follower`, `bias`) and `nona.spice`, which wires them |
 | `layout/` | the script that draws the csa core, the one that merges its extracted fingers, and the one that draws its picture |
 | `benches/` | ngspice decks and command benches, and the bench fixture |
-| `nona/` | the trim procedure, the measurements and the command benches' deck builder |
+| `nona/` | the production trim procedure |
+| `testbench/` | the command benches' deck builder and measurements |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration and report script of `make crossings`, which CI does not run |
 | `tests/` | tests, their cases and the planted faults |
