@@ -7,7 +7,7 @@ PYTHON ?= python3
 # the Python that has the klayout module (the machine's $PYTHON_EXE)
 PYTHON_EXE ?= python3
 
-.PHONY: sim test signoff pending gds layout layout-png crossings
+.PHONY: sim test signoff pending gds layout layout-png crossings datasheet
 
 # the csa core's extracted netlist, which every bench simulates
 LAYOUT = build/layout/csa_extracted.spice
@@ -54,3 +54,11 @@ crossings: $(LAYOUT)
 		--out build/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status
 	$(PYTHON) crossings/report.py build/crossings $$(cat build/crossings.status) \
 		$$(cat build/crossings.commit) > doc/crossings.md
+
+# doc/datasheet.md and its curves from a whole sign-off run, outside CI (needs matplotlib)
+RUN ?= build/signoff/nona
+RUN_COMMIT ?= $(shell git describe --always --dirty)
+CODE_TABLE ?= nona/code_table.csv
+datasheet:
+	$(PYTHON) datasheet/generate.py $(RUN) $(RUN_COMMIT) \
+		$(if $(wildcard $(CODE_TABLE)),--code-table $(CODE_TABLE))

@@ -1,0 +1,132 @@
+"""The datasheet generator's readers and summaries, on small inputs with known answers."""
+
+import pytest
+
+from datasheet import generate
+from datasheet.generate import DatasheetError
+
+CORNERS = {"tt": {"temp": 27}, "slow_cold": {"temp": -40}, "fast_hot": {"temp": 85}}
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_significant_figures():
+    assert generate.significant(0.0985164) == "0.09852"
+    assert generate.significant(241.53) == "241.5"
+    assert generate.significant(332884.5, 2) == "330000"
+    assert generate.significant(-6.338) == "-6.338"
+    assert generate.significant(None) == ""
+
+
+def test_place_of_a_value():
+    assert generate.where_parts("slow_cold temp=-40 sample 2") == ("slow_cold", {"temp": "-40"}, 2)
+    assert generate.where_parts("tt cdet=20p") == ("tt", {"cdet": "20p"}, None)
+    with pytest.raises(DatasheetError):
+        generate.where_parts("tt hot")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_in_both_orders(tmp_path, order):
+    lines = ["enc,tt temp=-40,148.78,e- rms,schematic", "enc,tt temp=27,181.62,e- rms,schematic",
+             "enc,slow_cold temp=85,241.53,e- rms,schematic", "enc,fast_hot temp=-40,146.82,e- rms,schematic"]
+    run = tmp_path / "run"
+    write(run, "spec/values.csv", HEADER + "\n".join(lines[::order]) + "\n")
+    values = generate.read_values(run)
+    assert generate.summary(values["enc"], CORNERS) == (146.82, 181.62, 241.53)
+
+
+def test_typical_is_tt_at_its_own_temperature(tmp_path):
+    run = tmp_path / "run"
+    write(run, "spec/values.csv", HEADER + "gain_step,slow_cold,2.28,%,schematic\ngain_step,tt,2.26,%,schematic\n"
+          "gain_step,fast_hot,2.23,%,schematic\n")
+    assert generate.summary(generate.read_values(run)["gain_step"], CORNERS) == (2.23, 2.26, 2.28)
+
+
+def test_samples_have_no_typical(tmp_path):
+    run = tmp_path / "run"
+    write(run, "spec/values.csv", HEADER + "gain_mismatch,tt sample 1,0.0995,V/fC,schematic\n"
+          "gain_mismatch,tt sample 2,0.0989,V/fC,schematic\n")
+    assert generate.summary(generate.read_values(run)["gain_mismatch"], CORNERS) == (0.0989, None, 0.0995)
+
+
+@pytest.mark.parametrize("text", [
+    HEADER + "enc,tt,lots,e- rms,schematic\n",
+    HEADER + "enc,tt,nan,e- rms,schematic\n",
+    HEADER + "enc,tt,181.6\n",
+    "row,value\nenc,181.6\n",
+    HEADER,
+])
+def test_garbled_values_fail(tmp_path, text):
+    run = tmp_path / "run"
+    write(run, "spec/values.csv", text)
+    with pytest.raises(DatasheetError):
+        generate.read_values(run)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        generate.read_values(tmp_path / "nothing")
+
+
+def code_table(kinds=("pt", "gain"), codes=range(16)):
+    lines = ["kind,code,gain_v_per_fc,peaking_us"]
+    for kind in kinds:
+        lines += [f"{kind},{code},{0.08 + 0.002 * code},{0.8 + 0.03 * code}" for code in codes]
+    return "\n".join(lines) + "\n"
+
+
+def test_code_table(tmp_path):
+    table = generate.read_code_table(write(tmp_path, "table.csv", code_table(("gain", "pt"))))
+    assert table["pt"][15] == pytest.approx((0.11, 1.25))
+    assert table["gain"][0] == pytest.approx((0.08, 0.8))
+
+
+@pytest.mark.parametrize("text", [
+    code_table(codes=range(15)),
+    code_table(kinds=("pt",)),
+    code_table(kinds=("pt", "gain", "pt")),
+    code_table().replace("gain,3,", "gian,3,"),
+    code_table().replace("kind,code,gain_v_per_fc,peaking_us", "kind,code,gain,peak"),
+])
+def test_bad_code_table_fails(tmp_path, text):
+    with pytest.raises(DatasheetError):
+        generate.read_code_table(write(tmp_path, "table.csv", text))
+
+
+def test_device_area_of_a_nested_netlist():
+    netlist = """* two levels
+.subckt unit a b r=10k
+Xr a b b rppd w=0.5u l={r*1u/1k}
+Xm a b b b sg13_hv_nmos w=2u l=1u ng=1 as=0.5p ad=0.5p ps=1u pd=1u
+.ends unit
+.subckt block a b
+Xc a b cap_cmim w=10u l=10u
+Xone a b unit r=20k
+Xtwo a b
++ unit
+.ends block
+"""
+    subcircuits = generate.read_subcircuits(netlist)
+    # 100 of cap_cmim, then 10 of rppd and 3 of MOS with r=20k, and 5 and 3 with r=10k
+    assert generate.device_area(subcircuits, "block") == pytest.approx(121)
+
+
+def test_unknown_device_fails():
+    subcircuits = generate.read_subcircuits(".subckt block a b\nXd a b diode_model area=1p\n.ends block\n")
+    with pytest.raises(DatasheetError):
+        generate.device_area(subcircuits, "block")
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = write(tmp_path, "pulse.data", "".join(f"{i * 1e-7} 1.95\n" for i in range(20)).replace("1.95\n", "x\n", 1))
+    with pytest.raises(DatasheetError):
+        generate.waveform(path)
+    reversed_time = "".join(f"{(20 - i) * 1e-7} 1.95\n" for i in range(20))
+    with pytest.raises(DatasheetError):
+        generate.waveform(write(tmp_path, "reversed.data", reversed_time))

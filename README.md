@@ -25,7 +25,7 @@ make sim BENCH=pulse     # the channel's 2000 e- pulse at the typical corner
 make test                # the trim procedure's and the measurements' tests
 ```
 
-`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does. `make crossings` runs the block benches at the specification's crossings and writes `doc/crossings.md`.
+`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does. After a whole run, `make datasheet RUN=build/signoff/nona RUN_COMMIT=COMMIT` writes `doc/datasheet.md` and its curves from that run and the code table (it needs matplotlib, which CI doesn't install). `make crossings` runs the block benches at the specification's crossings and writes `doc/crossings.md`.
 
 ## What the project needs
 
@@ -36,6 +36,7 @@ make test                # the trim procedure's and the measurements' tests
 | IHP SG13G2 PDK under `PDK_ROOT` | device models |
 | Python 3 with numpy and pytest | command benches, trim procedure, tests |
 | Python 3 with the `klayout` module (`$PYTHON_EXE`) | draws the csa core with the kit's PCells |
+| Python 3 with matplotlib | the datasheet's curves (`make datasheet`), outside CI |
 
 `.ci/run` installs make, git, numpy, pytest and klayout, prints the pending list, runs `make test`, draws and extracts the csa core with `make layout`, and then runs `signoff run` on each configuration in `signoff/`.
 
@@ -79,6 +80,8 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | gain_step (ours) | 1.6 to 3.2% | 2.23 to 2.28% | all three | met | extracted core |
 | step_2000e (csa, ours) | 5.2 to 7.1 mV | 5.42 to 6.46 mV | all three | met on the extracted core, pending while csa_bias is undrawn | extracted core |
 
+The datasheet, `doc/datasheet.md`, gives these figures as minimum, typical and maximum with the main curves and the application notes.
+
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The block benches were also run once at the specification's crossings (`make crossings`, recorded in `doc/crossings.md`). There the reset decay leaves our 8 to 12 us window at ss with bcs passives and -40 C and at ff with wcs passives, 2.7 V and 85 C, which is listed too.
 
 ## Drawn core
@@ -112,5 +115,6 @@ The procedure refuses a missing, swapped or garbled reading, a second reading at
 | `testbench/` | the command benches' deck builder and measurements |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration and report script of `make crossings`, which CI does not run |
+| `datasheet/` | the datasheet's template and its generator, `make datasheet`, which CI does not run |
 | `tests/` | tests, their cases and the planted faults |
-| `doc/` | design review, the crossings report, the layout's picture and the notes on each design failure |
+| `doc/` | the datasheet and its curves, design review, the crossings report, the layout's picture and the notes on each design failure |

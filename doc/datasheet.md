@@ -1,0 +1,172 @@
+# NONA datasheet
+
+This file is generated whole by `make datasheet` (`datasheet/generate.py`) from the template `datasheet/template.md` and the sign-off run named under Electrical characteristics. Edit the template and rerun, never this file.
+
+NONA is one charge-sensitive readout channel for a PIN photodiode on a BGO scintillator, built as a hard macro in IHP SG13G2 on the 3.3 V sg13_hv devices. A charge of 0 to 8000 e- on the detector gives a positive pulse at `out` that peaks 1.0 us later with a height of 0.1 V/fC, into the 10 pF sampling capacitor of an ADC. Its main figure is noise, at most 300 e- rms from a 10 pF detector at 1.0 us peaking from -40 to 85 C and 2.7 to 3.6 V.
+
+The preamplifier has no feedback resistor. A Krummenacher pair compares its output with vref and removes the signal charge from the 50 fF feedback capacitor with a decay constant near 10 us. A separate transistor, held by a slow loop on its own gate capacitor, carries the detector leakage, so the decay does not follow the leakage. A CR-RC shaper of equal time constants follows, with its gain set by switched input branches and its time constants by switched resistor segments. Two static 4-bit codes, pt and gain, trim the peaking time and the gain at test. There is no clock and no logic, since each code bit drives its own switches.
+
+```
+              Cf 50 fF
+          +----||-----+
+          |  reset    |                         Rf || Cf2 (pt)
+          +--[Krum]---+                        +---------+
+ in ------+--|>preamp-+--|>buf--+--Cs1--Rs1--+-+--|>shaper--+--|>follower-- out (10 pF)
+ test --||+   (PMOS in)  (PMOS   +--Cs2--Rs2--+   (NMOS in,     (PMOS SF)
+      0.16 pF             SF)    +--Cs4--Rs4--+    folded cascode)
+                                 +--Cs8--Rs8--+   gain code switches branches,
+ vref ------------------------------------------  pt code switches R segments
+ bias: beta multiplier, start-up, reference currents, reset tail steps
+```
+
+| block | content |
+| --- | --- |
+| csa (drawn core) | PMOS input transistor with its source at vdd, cascode, active-cascode load, Cf and the test capacitor in one cap_cmim array, Krummenacher pair and mirror, slow leakage loop with its compensation transistor, PMOS buffer |
+| csa_bias | the csa's reference branches and the low-pass filters on its sink and cascode gates |
+| shaper | NMOS-input folded cascode with a CR-RC network on rppd and cap_cmim, gain and pt switches |
+| follower | PMOS source follower into the 10 pF load |
+| bias | beta multiplier with start-up, reference currents and the reset tail in steps of the pt code |
+
+## Pins
+
+| pin | direction | level | function |
+| --- | --- | --- | --- |
+| vdd, vss | supply | 2.7 to 3.6 V | analog supply and ground |
+| vref | input | 1.2 V | reference for the csa output and the shaper baseline, drives gates only |
+| in | input | about vdd - 0.6 V | detector anode |
+| test | input | 0 V, 2 mV step | self-test input, a 2 mV step through the 0.16 pF test capacitor gives 2000 e- |
+| pt[3:0] | input | vdd CMOS, static | peaking-time code, 8 is the centre |
+| gain[3:0] | input | vdd CMOS, static | gain code, 8 is the centre |
+| out | output | about 1.95 V baseline | positive pulse, up to about 0.12 V for 8000 e-, into 10 pF |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+| --- | --- | --- | --- | --- |
+| supply, vdd | 2.7 | 3.3 | 3.6 | V |
+| temperature | -40 | 27 | 85 | C |
+| reference, vref | | 1.2 | | V |
+| detector capacitance | | 10 | | pF |
+| detector leakage into `in` (31 pA at -40 C, 200 pA at 27 C) | | | 1 | nA at 85 C |
+| input charge, BGO pulse of 0.3 us decay | 0 | | 8000 | e- |
+| load capacitance at `out` | | 10 | | pF |
+| trim condition | | 27 C, 3.3 V | | |
+
+The codes are held at vss or vdd. The preamplifier and reset loops are shown stable with detectors of 2 to 20 pF, while every other figure assumes 10 pF.
+
+## Electrical characteristics
+
+The figures below come from the `signoff run` of `signoff/nona.toml` at commit 39b7ed9 (run folder `/work/ci4/build/signoff/nona`), which ended SIGNOFF OPEN. Each row is simulated at the three corners below, and a row over temperature keeps the corner's process and supply and moves its temperature to -40, 27 and 85 C. Typical is tt at 27 C. Trim is applied at 27 C and 3.3 V at each process corner, as the tester does, and then held over supply and temperature. Noise comes from `.noise` and is an estimate.
+
+| corner | process | vdd | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 C | typical |
+| slow_cold | ss | 2.7 V | -40 C | wcs |
+| fast_hot | ff | 3.6 V | 85 C | bcs |
+
+The source column says what was simulated. "extracted core" is the csa core's extracted netlist (Magic's, with the parallel fingers merged) together with the schematics of csa_bias, shaper, follower and bias, which keep their estimated wire loads. signoff's own table labels these rows "schematic" because most of the channel is still schematic. "schematic" is schematics alone, and "model" is the Verilog-A model, whose rows appear here once its bench is in the run. Rows marked "ours" are the project's own, not the specification's, and "printed" figures are bench outputs that no row judges.
+
+| parameter | conditions | min | typ | max | unit | limit | status | source |
+|---|---|---|---|---|---|---|---|---|
+| ENC, 10 pF detector with its leakage | all corners at -40, 27 and 85 C | 146.8 | 181.6 | 241.5 | e- rms | at most 300 | met | extracted core, enc bench |
+| ENC at the typical corner (stretch) | tt (3.3 V, 27 C) | 181.6 | 181.6 | 181.6 | e- rms | at most 200 | met (stretch) | extracted core, enc bench |
+| Peaking time after trim | all corners at -40, 27 and 85 C | 0.9679 | 1.015 | 1.042 | us | 0.94 to 1.06 | met | extracted core, trim bench |
+| Charge gain after trim | all corners at -40, 27 and 85 C | 0.09852 | 0.09926 | 0.09944 | V/fC | 0.097 to 0.103 | met | extracted core, trim bench |
+| Charge gain after trim, mismatch | tt (3.3 V, 27 C), six mismatch samples | 0.09890 |  | 0.1008 | V/fC | 0.097 to 0.103 | met | extracted core, trim bench |
+| Charge gain before trim (codes 8, 8) | all corners | 0.09070 | 0.09882 | 0.1074 | V/fC | 0.085 to 0.115 | met (stretch) | extracted core, trim bench |
+| Self-test charge, 2 mV step on test | all corners | 1916 | 2110 | 2304 | e- | 1700 to 2300 | missed (stretch) | extracted core, selftest bench |
+| Deviation from the best line, 0 to 8000 e- | all corners | 0.01619 | 0.01619 | 0.02150 | % of full scale | at most 1 | met | extracted core, linearity bench |
+| Preamplifier phase margin | all corners, 2 pF | 87.08 | 87.35 | 87.66 | deg | at least 55 | met | extracted core, loop bench |
+| Preamplifier phase margin | all corners, 20 pF | 89.99 | 90.27 | 90.66 | deg | at least 55 | met | extracted core, loop bench |
+| Shaper phase margin | all corners | 96.49 | 97.11 | 98.49 | deg | at least 55 | met | extracted core, loop bench |
+| Reset loop phase margin | all corners at -40, 27 and 85 C | 76.45 | 78.63 | 79.82 | deg | at least 55 | met | extracted core, loop bench |
+| Start-up after a supply ramp | all corners at -40 C | no figure |  |  | us | at most 20 | not measured | extracted core, startup bench |
+| Supply current | tt (3.3 V, 27 C) | 0.5141 | 0.5141 | 0.5141 | mA | at most 0.6 | met | extracted core, supply bench |
+| Output peak, 2000 e- BGO pulse, centre codes | tt (3.3 V, 27 C) | 29.43 | 29.43 | 29.43 | mV | 27.2 to 33.2 | met | extracted core, pulse bench |
+| Output peak, 2000 e- BGO pulse, centre codes | all corners | 27.53 | 29.43 | 31.16 | mV | 21.1 to 39.3 | met | extracted core, pulse bench |
+| Model against transistors, 2000 e- peak | all corners | no figure |  |  | % | at most 3 | not measured | model, model bench |
+| Reset decay constant, 31 pA leakage (ours) | all corners | 8.969 | 10.11 | 10.77 | us | 8 to 12 | met | extracted core, csa bench |
+| Reset decay constant, 1 nA leakage (ours) | all corners | 8.408 | 9.505 | 10.22 | us | 8 to 12 | met | extracted core, csa bench |
+| csa output offset from vref, mismatch (ours) | slow_cold at -40 C, six mismatch samples | -6.338 |  | 4.335 | mV | -20 to 20 | met | extracted core, reset_offset bench |
+| Gain step from code 7 to 8 (ours) | all corners | 2.230 | 2.260 | 2.283 | % | 1.6 to 3.2 | met | schematic, shaper bench |
+| White noise on vdd that adds 100 e- rms (ours) | all corners at -40, 27 and 85 C | 34.9 | 36.2 | 36.8 | nV/√Hz | | printed | extracted core, enc bench |
+| Output baseline, trimmed codes (ours) | all corners | 1.842 | 1.951 | 2.059 | V | | printed | extracted core, linearity bench |
+
+Rows that this run does not meet, with the reasons that the pending list gives:
+
+| row | status | reason, from the pending list |
+|---|---|---|
+| Self-test charge, 2 mV step on test (selftest_charge) | missed (stretch) | the stretch row selftest_charge reads 2304.0 e- at slow_cold on the extracted core, 0.2% over its 2300 e-, because wcs cap_cmim makes Ctest 10% large against the tester's capacitor and the array adds 7.5 fF of wiring between in and test (4.7% of Ctest); the row is printed and gates nothing |
+| Start-up after a supply ramp (startup) | not measured | not met and not measured: with the extracted csa core the startup bench stops during the ramp at -40 C with timestep too small at in (8.7 us at tt, 27 us at fast_hot, 53 us at slow_cold), while on the schematic (signoff sim --schematic, tt) it runs the whole 400 us and the load branch is still off and the csa output 1.2 V from vref at its end (references 10 us, reset tail 106 us, bleed 320 us), because only the sub-nA reset and leakage loops pull the input node down; the power-up path that would meet the row is not built, and three power-up attempts are recorded in the start-up failure note |
+| Model against transistors, 2000 e- peak (model_agreement) | not measured | the Verilog-A model and its bench are not built yet |
+
+### Trim at each corner
+
+The trim bench trims each process corner as the tester does, at 27 C and 3.3 V with 2000 e- through a 1 pF calibration capacitor, and the same codes are then held at the corner's own supply and temperature. The code ranges are read at 27 C and the corner's supply with the other code at 8.
+
+| corner | first reading, codes 8, 8 | second reading | codes | peaking, pt 0 and 15 | gain, gain 0 and 15 |
+|---|---|---|---|---|---|
+| tt | 31.664 mV, 1.0284 us | 31.104 mV, 1.0142 us at pt 7 | pt 7, gain 9 | 0.770 to 1.27 us | 0.0808 to 0.114 V/fC |
+| slow_cold | 29.175 mV, 1.2177 us | 28.275 mV, 0.9916 us at pt 2 | pt 2, gain 14 | 0.919 to 1.52 us | 0.0741 to 0.105 V/fC |
+| fast_hot | 34.555 mV, 0.8548 us | 34.855 mV, 0.9979 us at pt 13 | pt 13, gain 4 | 0.641 to 1.05 us | 0.0882 to 0.125 V/fC |
+
+## Curves
+
+The output pulse for 500, 2000 and 8000 e- of BGO charge at the trimmed codes, from the linearity bench at each corner's own supply and temperature. At tt the heights are 7.35, 29.5 and 118 mV. The three corners lie almost on top of each other, since each is trimmed to the same gain and peaking time.
+
+![Output pulse for 500, 2000 and 8000 e-](datasheet/pulse.png)
+
+ENC after trim over temperature at each corner, with the detector's leakage at each temperature and its shot noise.
+
+![ENC over temperature](datasheet/enc.png)
+
+Gain and peaking time over each pt code and each gain code. The code table (`nona/code_table.csv`) was not given to this run of the generator, so the curves show only the trim bench's codes 0 and 15 at 27 C and each corner's supply.
+
+![Gain and peaking over the pt code](datasheet/pt_code.png)
+
+![Gain and peaking over the gain code](datasheet/gain_code.png)
+
+The drawn csa core, 169.9 by 97.6 um (16583 um²), from `make layout-png`.
+
+![csa core layout](csa_layout.png)
+
+## Application notes
+
+### Detector
+
+The PIN photodiode's anode goes to `in`, which sits about 0.6 V below vdd, where the input transistor's gate is. Its cathode takes the reverse bias and must be decoupled to vdd, not to ground, because the input transistor's source is at vdd and any voltage between cathode and vdd is seen as input signal. The benches model the detector as 10 pF with a leakage into `in` of 200 pA at 27 C, five times more every 58 C (31 pA at -40 C, 1 nA at 85 C), together with its shot noise, and a charge pulse with the 0.3 us decay of BGO.
+
+The leakage must flow into `in`, as it does from a reverse-biased diode on its anode. The compensation transistor can only sink, and a small standing current into `in` keeps it working when the reset pair's offset is larger than the leakage, as it can be at -40 C. A detector whose current flows out of `in` can't be held. The leakage adds shot noise (48 e- at 200 pA and 1 us, about 107 e- at 1 nA), which is in the ENC figures above.
+
+### Self-test and calibration
+
+The on-chip test capacitor is 16 units of the same 10 fF cap_cmim as Cf and sits in one array with it, so a 2 mV step on `test` puts about 2000 e- on `in`. Its absolute value follows the cap_cmim corner by ±10%. In this run it gives 1916 e- at fast_hot and 2304 e- at slow_cold. Since the self-test charge moves with Cf, its output height shows that the channel works but can't calibrate the gain in V/fC. Drive `test` from a low impedance and hold it at 0 V when it is not used.
+
+The gain is calibrated by the tester, which injects a known charge into `in` through its own precision capacitor. Our benches model this as a 1 pF capacitor driven through 50 Ω with 10 ns edges, where a step of 0.32 mV gives 2000 e-. The tester's capacitor adds to the detector capacitance while it is connected.
+
+### Supply noise
+
+The input transistor's source is at vdd, so noise on vdd reaches the input much as noise on the gate does. White noise on vdd of 36.2 nV/√Hz over 100 Hz to 100 MHz would alone add 100 e- rms at tt and 27 C, and the smallest such figure in this run is 34.9 nV/√Hz at slow_cold at 85 C. A supply for this channel must stay below that, or be filtered to it, across the same band. The enc bench takes the figure from the supply-to-output transfer at the trimmed codes.
+
+### Trim
+
+Trim needs two readings of the output at 27 C and 3.3 V, each of the pulse height and the time from the charge step to the peak, for 2000 e- through the tester's calibration capacitor:
+
+1. Read the channel at the centre codes, pt 8 and gain 8. The procedure returns pt from this reading.
+2. Apply that pt and keep gain at 8, then read the height again. The procedure returns the gain code from the second reading.
+3. Apply the gain code. Both codes stay fixed from then on.
+
+The second reading is needed because the pt code moves the gain by up to 4%, by a different amount at each code, and no table predicts it well enough. A die whose pt stays at 8 needs no second reading. The procedure refuses a missing, swapped or garbled reading and a second reading that doesn't follow the first. The [README's trim section](../README.md#trim) gives the commands and the file of readings.
+
+### Area
+
+Only the csa core is drawn, at 16583 um². The other blocks are still schematics, so the channel's area is an estimate. We sum each block's device area from its netlist (MOS gate and diffusions, rppd body, cap_cmim plate) and scale the undrawn blocks by the drawn core's ratio of its area to its device area, 2.67. The channel then comes to about 0.33 mm², and to at least 135000 um² with no wiring and no space between devices. Most of it is the shaper's rppd strings and Cs array and the gate filters of csa_bias, which pack differently from the transistor-heavy core, so the estimate is rough either way.
+
+| block | state | device area (um²) | area (um²) |
+|---|---|---|---|
+| csa | drawn | 6222 | 16583, drawn |
+| csa_bias | schematic | 28220 | about 75000 |
+| shaper | schematic | 87885 | about 230000 |
+| follower | schematic | 285 | about 760 |
+| bias | schematic | 2288 | about 6100 |
+| channel | | 124900 | about 330000 |
