@@ -7,15 +7,23 @@ PYTHON ?= python3
 # the Python that has the klayout module (the machine's $PYTHON_EXE)
 PYTHON_EXE ?= python3
 
-.PHONY: sim test signoff pending gds layout layout-png crossings
+.PHONY: sim test signoff pending gds layout layout-png crossings model
 
 # the csa core's extracted netlist, which every bench simulates
 LAYOUT = build/layout/csa_extracted.spice
 $(LAYOUT): layout/csa.py layout/merge.py cells/csa.spice
 	$(MAKE) layout
 
+# the channel's Verilog-A model, compiled by OpenVAF
+MODEL = build/model/nona.osdi
+$(MODEL): model/nona.va
+	@mkdir -p build/model
+	openvaf model/nona.va -o $(MODEL)
+
+model: $(MODEL)
+
 # one bench at one corner, while designing
-sim: $(LAYOUT)
+sim: $(LAYOUT) $(MODEL)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -36,7 +44,7 @@ layout-png:
 	$(PYTHON_EXE) layout/plot.py
 
 # every configuration in signoff/, as CI runs it
-signoff: $(LAYOUT)
+signoff: $(LAYOUT) $(MODEL)
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

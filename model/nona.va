@@ -1,0 +1,118 @@
+// NONA channel at one pair of trim codes
+
+`include "disciplines.vams"
+
+module nona(in, out, vref, vdd, vss);
+    inout in, out, vref, vdd, vss;
+    electrical in, out, vref, vdd, vss;
+
+    // csa: charge on Cf as a voltage, csa output, reset lag, compensation
+    electrical charge, csa, lag, compensation;
+    // buffer output, the input string's taps, summing node, shaper output, follower
+    electrical buffered, string0, middle1, string1, middle2, string2, middle3, string3, middle4;
+    electrical summing, shaped, followed;
+
+    // csa
+    parameter real csa_gain = 18.6e12 from (0:inf);         // V/C at the csa output
+    parameter real rise_time = 60e-9 from (0:inf);
+    parameter real reset_time = 13e-6 from (0:inf);         // small-signal, at DC
+    parameter real reset_prompt_share = 0.3 from [0:1];
+    parameter real reset_lag_time = 3e-6 from (0:inf);
+    parameter real reset_range = 70e-3 from (0:inf);        // reset pair's tanh scale
+    parameter real compensation_time = 0.5e-3 from (0:inf);
+    parameter real input_level = 0.6 from (0:inf);          // in below vdd
+
+    // buffer
+    parameter real buffer_gain = 0.995 from (0:inf);
+    parameter real buffer_time = 60e-9 from (0:inf);        // output resistance times Cs
+
+    // shaper
+    parameter real shaper_gain = 15.4 from (0:inf);         // Cs over Cf2
+    parameter real input_time = 0.7e-6 from (0:inf);        // Rs Cs
+    parameter real substrate_share = 0.3 from [0:inf);      // of Cs, along Rs
+    parameter real feedback_time = 0.9e-6 from (0:inf);     // Rf Cf2
+    parameter real loop_gain = 10 from (0:inf);             // at 1/input_time
+
+    // follower
+    parameter real follower_gain = 0.995 from (0:inf);
+    parameter real follower_time = 20e-9 from (0:inf);
+    parameter real baseline = 0.75;                         // out above vref
+
+    real feedback_capacitance, reset_conductance, reset_limit, pulled;
+    real input_current, reset_current, compensation_current;
+    real input_capacitance, half_section, section_substrate, buffer_resistance;
+    real feedback_resistance, transconductance;
+    real state_conductance, input_conductance, shaper_capacitance;
+
+    analog begin
+        // The states are node voltages of millivolts. Their equations run at a high admittance
+        // (1 S, and 1 uF for Cf2), because at the real Cf2 the charges sit near the simulator's
+        // charge tolerance and its time step control stops watching them. Cf keeps its real
+        // value, so the input current stays a real current.
+        state_conductance = 1;
+        shaper_capacitance = 1e-6;
+        input_conductance = 1;
+
+        // csa figures
+        feedback_capacitance = 1 / csa_gain;
+        reset_conductance = feedback_capacitance / reset_time;
+        reset_limit = reset_conductance * reset_range;
+
+        // virtual ground at in
+        input_current = input_conductance * (V(in, vdd) + input_level);
+        I(in, vdd) <+ input_current;
+
+        // reset pair, part of it through the slow mirror
+        pulled = tanh(V(csa) / reset_range);
+        I(lag) <+ state_conductance * (reset_lag_time * ddt(V(lag)) + V(lag) - pulled);
+        reset_current = reset_limit * (reset_prompt_share * pulled + (1 - reset_prompt_share) * V(lag));
+
+        // compensation, a slow integrator of the csa output
+        I(compensation) <+ state_conductance * (compensation_time * ddt(V(compensation)) - V(csa));
+        compensation_current = reset_conductance * V(compensation);
+
+        // charge into Cf
+        I(charge) <+ feedback_capacitance * ddt(V(charge)) + input_current + reset_current
+            + compensation_current;
+
+        // csa rise
+        I(csa) <+ state_conductance * (V(csa) - V(charge) + rise_time * ddt(V(csa)));
+
+        // shaper figures
+        input_capacitance = shaper_gain * shaper_capacitance;
+        half_section = input_time / input_capacitance / 8;
+        section_substrate = substrate_share * input_capacitance / 4;
+        buffer_resistance = buffer_time / input_capacitance;
+        feedback_resistance = feedback_time / shaper_capacitance;
+        transconductance = loop_gain * input_capacitance / (input_time * sqrt(2.0));
+
+        // buffer into Cs
+        I(buffered) <+ (V(buffered) - buffer_gain * V(csa)) / buffer_resistance;
+        I(buffered, string0) <+ input_capacitance * ddt(V(buffered, string0));
+
+        // Rs in four sections, the substrate capacitance at their middles
+        I(string0, middle1) <+ V(string0, middle1) / half_section;
+        I(middle1) <+ section_substrate * ddt(V(middle1));
+        I(middle1, string1) <+ V(middle1, string1) / half_section;
+        I(string1, middle2) <+ V(string1, middle2) / half_section;
+        I(middle2) <+ section_substrate * ddt(V(middle2));
+        I(middle2, string2) <+ V(middle2, string2) / half_section;
+        I(string2, middle3) <+ V(string2, middle3) / half_section;
+        I(middle3) <+ section_substrate * ddt(V(middle3));
+        I(middle3, string3) <+ V(middle3, string3) / half_section;
+        I(string3, middle4) <+ V(string3, middle4) / half_section;
+        I(middle4) <+ section_substrate * ddt(V(middle4));
+        I(middle4, summing) <+ V(middle4, summing) / half_section;
+
+        // Rf parallel Cf2
+        I(shaped, summing) <+ V(shaped, summing) / feedback_resistance
+            + shaper_capacitance * ddt(V(shaped, summing));
+
+        // amplifier
+        I(shaped) <+ transconductance * V(summing);
+
+        // follower
+        I(followed) <+ state_conductance * (follower_time * ddt(V(followed)) + V(followed) - V(shaped));
+        V(out, vref) <+ baseline + follower_gain * V(followed);
+    end
+endmodule

@@ -1,0 +1,663 @@
+"""Parameters of the channel's Verilog-A model from block runs at a corner, and the model's own runs."""
+
+import dataclasses
+import math
+
+import numpy
+
+from testbench import spice
+
+ROOT = spice.ROOT
+MODEL = ROOT / "build" / "model" / "nona.osdi"
+
+# csa step run: a 2000 e- pulse for the reset's dynamics, then a large one for its limit, five
+# times the input range
+SMALL_CHARGE_E = 2000
+LARGE_CHARGE_E = 40000
+PULSE_WIDTH = 10e-9
+LARGE_TIME = spice.EVENT_TIME + 30e-6
+STEP_STOP = LARGE_TIME + 40e-6
+SMALL_WINDOW = 20e-6
+
+# the model's csa in Python: coarse steps, and fine ones across each pulse
+COARSE_STEP = 20e-9
+FINE_STEP = 1e-9
+
+# frequency bands of the fits, Hz
+CSA_BAND = (10.0, 2e6)
+BUFFER_BAND = (1e3, 3e6)
+SHAPER_BAND = (10e3, 3e6)
+
+# largest rms misfit, relative to the response, that a fit may leave
+MISFIT = 0.02
+
+# sections of the shaper's input strings in the model, as in model/nona.va
+SECTIONS = 4
+
+
+@dataclasses.dataclass
+class Parameters:
+    """One set of model parameters, at one corner and one pair of codes."""
+
+    pt: int
+    gain: int
+    csa_gain: float             # V/C at the csa output
+    rise_time: float            # s
+    reset_time: float           # s, small-signal
+    reset_prompt_share: float   # of the reset conductance, without the lag
+    reset_lag_time: float       # s
+    reset_range: float          # V at the csa output
+    compensation_time: float    # s
+    input_level: float          # V below vdd
+    buffer_gain: float
+    buffer_time: float          # s, buffer output resistance times Cs
+    shaper_gain: float          # Cs over Cf2
+    input_time: float           # s, Rs Cs
+    substrate_share: float      # of Cs, along Rs
+    feedback_time: float        # s, Rf Cf2
+    loop_gain: float            # at 1/input_time
+    follower_gain: float
+    follower_time: float        # s, into the 10 pF load
+    baseline: float             # V above vref
+
+    def instance(self):
+        """The model's parameters as ngspice reads them."""
+        names = [field.name for field in dataclasses.fields(self) if field.name not in ("pt", "gain")]
+        return " ".join(f"{name}={getattr(self, name):.8g}" for name in names)
+
+    def figures(self):
+        """Each parameter as a figure, in the units the datasheet uses."""
+        return {
+            "csa_gain_mv_per_fc": self.csa_gain * 1e-12,
+            "rise_time_ns": self.rise_time * 1e9,
+            "reset_time_us": self.reset_time * 1e6,
+            "reset_prompt_share": self.reset_prompt_share,
+            "reset_lag_time_us": self.reset_lag_time * 1e6,
+            "reset_range_mv": self.reset_range * 1e3,
+            "compensation_time_us": self.compensation_time * 1e6,
+            "input_level_v": self.input_level,
+            "buffer_gain": self.buffer_gain,
+            "buffer_time_ns": self.buffer_time * 1e9,
+            "shaper_gain": self.shaper_gain,
+            "input_time_us": self.input_time * 1e6,
+            "substrate_share": self.substrate_share,
+            "feedback_time_us": self.feedback_time * 1e6,
+            "loop_gain": self.loop_gain,
+            "follower_gain": self.follower_gain,
+            "follower_time_ns": self.follower_time * 1e9,
+            "baseline_v": self.baseline,
+        }
+
+
+# block decks
+
+def codes_line(pt, gain):
+    return f"Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt={pt} gain={gain}"
+
+
+def csa_deck(header, netlist, pt, gain):
+    """The csa in its place in the channel, so that its buffer drives the shaper, with a test current into in."""
+    return f"""* NONA csa in the channel, pt {pt}, gain {gain}
+{header}
+.include {netlist}
+.include {ROOT / 'cells' / 'nona.spice'}
+.include {ROOT / 'benches' / 'fixture.spice'}
+
+Vsupply vdd 0 {{vdd}}
+Vreference reference 0 {{vref}}
+Rreference reference vref 100
+Xdetector in vdd detector
+{codes_line(pt, gain)}
+Rtest test 0 50
+Cload out 0 10p
+Iprobe vdd in dc 0 ac 1
+Xaid in xdut.amp vref operating_point_aid gm={{aid_gm}}
+.param aid_gm=300n
+Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
+
+.control
+set num_threads=1
+{spice.OPERATING_POINT}
+let in_level = v(vdd) - v(in)
+let buf_level = v(xdut.xchannel.buf)
+let offset = v(xdut.amp) - v(vref)
+echo "result in_level $&in_level"
+echo "result buf_level $&buf_level"
+echo "result offset $&offset"
+ac dec 10 10 100meg
+let amp_real = real(v(xdut.amp))
+let amp_imag = imag(v(xdut.amp))
+let buf_real = real(v(xdut.xchannel.buf))
+let buf_imag = imag(v(xdut.xchannel.buf))
+wrdata csa_pt{pt}_gain{gain}.data amp_real amp_imag buf_real buf_imag
+.endc
+.end
+"""
+
+
+def pulse_current(time, charge_e):
+    """Bench current of a charge pulse: 1 ns edges, PULSE_WIDTH between their middles."""
+    level = charge_e * spice.ELECTRON_CHARGE / PULSE_WIDTH
+    return [(time, 0.0), (time + 1e-9, level), (time + PULSE_WIDTH, level), (time + PULSE_WIDTH + 1e-9, 0.0)]
+
+
+def step_deck(header, netlist, pt):
+    """The csa alone with its bias, on a 2000 e- and then a large charge pulse into in."""
+    points = [(0.0, 0.0)] + pulse_current(spice.EVENT_TIME, SMALL_CHARGE_E) + pulse_current(LARGE_TIME, LARGE_CHARGE_E)
+    wave = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+    return f"""* NONA csa on two charge pulses, pt {pt}
+{header}
+.include {netlist}
+.include {ROOT / 'benches' / 'fixture.spice'}
+
+Vsupply vdd 0 {{vdd}}
+Vreference reference 0 {{vref}}
+Rreference reference vref 100
+Xdetector in vdd detector
+{codes_line(pt, 8)}
+Rtest test 0 50
+Icharge vdd in pwl({wave})
+Xaid in amp vref operating_point_aid gm={{aid_gm}}
+.param aid_gm=300n
+
+* blocks as wired in the channel
+* The buffer's load does not reach the csa output, so the shaper is left out.
+Xbias ibias_csa ibias_shaper ibias_follower ireset pt0 pt1 pt2 pt3 vdd 0 bias
+Xcsa_bias ibias_csa vbleed vload vcascode vbuffer vdd 0 csa_bias
+Xcsa in test amp amp amp buf vref vbleed vload vcascode vbuffer ireset vdd 0 csa
+Rshaper_reference ibias_shaper 0 100k
+Rfollower_reference ibias_follower 0 100k
+
+.control
+set num_threads=1
+set amp_node = amp
+set bleed_node = vbleed
+set bias_node = ibias_csa
+.include {ROOT / 'benches' / 'operating_point.control'}
+save v(amp) v(vref)
+tran 10n {STEP_STOP:g}
+let offset = v(amp)[0] - v(vref)[0]
+echo "result offset $&offset"
+wrdata steps_pt{pt}.data v(amp)
+.endc
+.end
+"""
+
+
+def shaper_deck(header, netlist, codes, buf_level):
+    """The shaper and follower with their bias, driven at buf by a stiff source, at each pair of codes."""
+    cases = []
+    for index, (pt, gain) in enumerate(codes):
+        cases.append(f"""alterparam pt_code={pt}
+alterparam gain_code={gain}
+reset
+op
+let out_level = v(out) - v(vref)
+echo "result out_level_{index} $&out_level"
+ac dec 20 10k 100meg
+let shaped_real = real(v(shaped))
+let shaped_imag = imag(v(shaped))
+let out_real = real(v(out))
+let out_imag = imag(v(out))
+let summing_real = real(v(xshaper.summing))
+let summing_imag = imag(v(xshaper.summing))
+wrdata shaper_pt{pt}_gain{gain}.data shaped_real shaped_imag out_real out_imag summing_real summing_imag
+destroy all""")
+    body = "\n\n".join(cases)
+    return f"""* NONA shaper and follower
+{header}
+.include {netlist}
+.include {ROOT / 'benches' / 'fixture.spice'}
+.param pt_code=8 gain_code=8
+
+Vsupply vdd 0 {{vdd}}
+Vreference reference 0 {{vref}}
+Rreference reference vref 100
+Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt={{pt_code}} gain={{gain_code}}
+Vbuf buf 0 dc {buf_level:.6g} ac 1
+
+* blocks as wired in the channel, the csa's references on bench loads
+* The drive at buf is stiff because the buffer's output resistance belongs to the model's
+* buffer, fitted from the csa run.
+Xbias ibias_csa ibias_shaper ibias_follower ireset pt0 pt1 pt2 pt3 vdd 0 bias
+Xcsa_bias ibias_csa vbleed vload vcascode vbuffer vdd 0 csa_bias
+Rreset ireset 0 100meg
+Xshaper buf shaped shaped vref ibias_shaper pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 shaper
+Xfollower shaped out ibias_follower vdd 0 follower
+Xwire_shaped shaped 0 cparasitic c=20f
+Xwire_bias2 ibias_shaper 0 cparasitic c=30f
+Xwire_bias3 ibias_follower 0 cparasitic c=30f
+Cload out 0 10p
+
+.control
+set num_threads=1
+{body}
+.endc
+.end
+"""
+
+
+# readings
+
+def result(log, name):
+    """A 'result NAME value' line of a run's log."""
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "result" and words[1] == name:
+            value = float(words[2])
+            if not math.isfinite(value):
+                break
+            return value
+    raise spice.SimulationError(f"the run printed no {name}")
+
+
+def read_columns(path, count):
+    """A wrdata table of `count` vectors: the scale, then each vector's values."""
+    try:
+        data = numpy.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"no table in {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * count or data.shape[0] < 10:
+        raise spice.SimulationError(f"table in {path} is not {count} vectors")
+    if not numpy.all(numpy.isfinite(data)):
+        raise spice.SimulationError(f"table in {path} holds a value that is not a number")
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
+
+
+def band(frequency, limits):
+    inside = (frequency >= limits[0]) & (frequency <= limits[1])
+    if numpy.count_nonzero(inside) < 8:
+        raise spice.SimulationError(f"too few points between {limits[0]:g} and {limits[1]:g} Hz")
+    return inside
+
+
+def linear_fit(columns, target):
+    """Real coefficients x with columns @ x nearest to the complex target, relative to the target."""
+    weight = 1 / numpy.abs(target)
+    matrix = numpy.column_stack(columns) * weight[:, None]
+    matrix = numpy.vstack([matrix.real, matrix.imag])
+    scale = numpy.linalg.norm(matrix, axis=0)
+    goal = target * weight
+    solution, *_ = numpy.linalg.lstsq(matrix / scale, numpy.concatenate([goal.real, goal.imag]), rcond=None)
+    solution = solution / scale
+    fitted = numpy.column_stack(columns) @ solution
+    return solution, float(numpy.sqrt(numpy.mean(numpy.abs(fitted / target - 1) ** 2)))
+
+
+def checked(misfit, what):
+    if not misfit < MISFIT:
+        raise spice.SimulationError(f"the {what} fit leaves {misfit:.1%} rms")
+
+
+# csa: the input current sees Y = s Cf (1 + s rise) + g (prompt + (1 - prompt)/(1 + s lag)) + g/(s compensation)
+
+def fit_csa(frequency, amp):
+    """Feedback capacitance, rise, reset and compensation from the csa output's response to a current into in."""
+    inside = band(frequency, CSA_BAND)
+    s = 2j * math.pi * frequency[inside]
+    # the current flows into in, so the csa output falls
+    admittance = -1 / amp[inside]
+
+    def attempt(lag):
+        columns = [s, s * s, numpy.ones_like(s), 1 / (1 + s * lag), 1 / s]
+        return linear_fit(columns, admittance)
+
+    # the lag enters nonlinearly, so it is searched on a grid and refined by golden section
+    grid = numpy.logspace(-8, -4, 81)
+    misfits = [attempt(lag)[1] for lag in grid]
+    best = int(numpy.argmin(misfits))
+    low, high = math.log(grid[max(best - 1, 0)]), math.log(grid[min(best + 1, grid.size - 1)])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        a, b = high - golden * (high - low), low + golden * (high - low)
+        if attempt(math.exp(a))[1] < attempt(math.exp(b))[1]:
+            high = b
+        else:
+            low = a
+    lag = math.exp((low + high) / 2)
+    (capacitance, capacitance_rise, prompt, lagging, integral), misfit = attempt(lag)
+    checked(misfit, "csa")
+    conductance = prompt + lagging
+    if not (capacitance > 0 and capacitance_rise > 0 and prompt > 0 and lagging > 0 and integral > 0):
+        raise spice.SimulationError("the csa's response does not fit a charge amplifier with a reset")
+    return {
+        "capacitance": capacitance,
+        "rise_time": capacitance_rise / capacitance,
+        "reset_time": capacitance / conductance,
+        "reset_prompt_share": prompt / conductance,
+        "reset_lag_time": lag,
+        "compensation_time": conductance / integral,
+        "misfit": misfit,
+    }
+
+
+def csa_response(csa, time, points):
+    """The model's csa output, as model/nona.va, for a piecewise-linear input current; fixed-step RK4."""
+    capacitance = csa["capacitance"]
+    conductance = capacitance / csa["reset_time"]
+    scale = csa["reset_range"]
+    limit = conductance * scale
+    prompt = csa["reset_prompt_share"]
+    rise, lag, integral = csa["rise_time"], csa["reset_lag_time"], csa["compensation_time"]
+    if not rise > 2 * COARSE_STEP:
+        raise spice.SimulationError(f"a rise of {rise * 1e9:.1f} ns is too short for the model's time step")
+    times = [point[0] for point in points]
+    values = [point[1] for point in points]
+
+    def slope(moment, charged, output, lagged, compensation):
+        current = numpy.interp(moment, times, values)
+        pulled = math.tanh(output / scale)
+        reset = limit * (prompt * pulled + (1 - prompt) * lagged)
+        return (-(current + reset + conductance * compensation) / capacitance, (charged - output) / rise,
+                (pulled - lagged) / lag, output / integral)
+
+    state = (0.0, 0.0, 0.0, 0.0)
+    outputs = [0.0]
+    for start, stop in zip(time[:-1], time[1:]):
+        h = stop - start
+        k1 = slope(start, *state)
+        k2 = slope(start + h / 2, *(x + h / 2 * k for x, k in zip(state, k1)))
+        k3 = slope(start + h / 2, *(x + h / 2 * k for x, k in zip(state, k2)))
+        k4 = slope(stop, *(x + h * k for x, k in zip(state, k3)))
+        state = tuple(x + h / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(state, k1, k2, k3, k4))
+        outputs.append(state[1])
+    return numpy.array(outputs)
+
+
+def time_grid(start, stop, pulses):
+    """Coarse steps from start to stop, with fine ones across each pulse's edges and top."""
+    parts = [numpy.arange(start, stop, COARSE_STEP), [stop]]
+    for time in pulses:
+        parts.append(numpy.arange(time - 2 * FINE_STEP, time + PULSE_WIDTH + 40 * FINE_STEP, FINE_STEP))
+    grid = numpy.unique(numpy.concatenate(parts))
+    return grid[(grid >= start) & (grid <= stop)]
+
+
+def levenberg_marquardt(residual, logs, iterations=200):
+    """Least squares in the logarithms of the parameters; returns them and the sum of squares."""
+    damping = 1e-3
+    cost = float(numpy.sum(residual(logs) ** 2))
+    for _ in range(iterations):
+        base = residual(logs)
+        jacobian = numpy.empty((base.size, logs.size))
+        for k in range(logs.size):
+            moved = logs.copy()
+            moved[k] += 1e-6
+            jacobian[:, k] = (residual(moved) - base) / 1e-6
+        normal = jacobian.T @ jacobian
+        step = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal)), -jacobian.T @ base)
+        trial_cost = float(numpy.sum(residual(logs + step) ** 2))
+        if trial_cost < cost:
+            done = cost - trial_cost < 1e-9 * cost
+            logs, cost, damping = logs + step, trial_cost, damping / 3
+            if done:
+                break
+        else:
+            damping *= 10
+            if damping > 1e12:
+                break
+    return logs, cost
+
+
+def fit_steps(time, amp, csa):
+    """Charge gain and the reset's prompt share and lag from the 2000 e- pulse, then the reset's
+    input range from the large one. The rise, the reset's conductance and the compensation stay
+    as the AC run gave them."""
+    before = (time >= spice.EVENT_TIME - 1e-6) & (time <= spice.EVENT_TIME)
+    if numpy.count_nonzero(before) < 3 or time[-1] < STEP_STOP * 0.999:
+        raise spice.SimulationError("the csa's step run is too short")
+    output = amp - amp[before].mean()
+    small = [(0.0, 0.0)] + pulse_current(spice.EVENT_TIME, SMALL_CHARGE_E)
+    both = small + pulse_current(LARGE_TIME, LARGE_CHARGE_E)
+
+    # small pulse, on the model's grid
+    grid = time_grid(spice.EVENT_TIME - 1e-6, spice.EVENT_TIME + SMALL_WINDOW, [spice.EVENT_TIME])
+    measured = numpy.interp(grid, time, output)
+    depth = -measured.min()
+    if not depth > 0:
+        raise spice.SimulationError("the 2000 e- pulse gives no fall at the csa output")
+    trial = dict(csa, reset_range=1.0)
+
+    def residual(logs):
+        trial.update(capacitance=math.exp(logs[0]), reset_prompt_share=min(math.exp(logs[1]), 1.0),
+                     reset_lag_time=math.exp(logs[2]))
+        return (csa_response(trial, grid, small) - measured) / depth
+
+    logs = numpy.log([csa["capacitance"], csa["reset_prompt_share"], csa["reset_lag_time"]])
+    logs, cost = levenberg_marquardt(residual, logs, iterations=40)
+    misfit = math.sqrt(cost / grid.size)
+    checked(misfit, "csa step")
+    fitted = dict(csa, capacitance=math.exp(logs[0]), reset_prompt_share=min(math.exp(logs[1]), 1.0),
+                  reset_lag_time=math.exp(logs[2]), step_misfit=misfit)
+
+    # large pulse: the times at which it returns through 90% and 60% of its depth
+    full_grid = time_grid(spice.EVENT_TIME - 1e-6, STEP_STOP, [spice.EVENT_TIME, LARGE_TIME])
+    late = full_grid >= LARGE_TIME - 1e-6
+    grid = full_grid[late]
+    measured = numpy.interp(grid, time, output)
+    start = measured[0]
+
+    def return_time(wave):
+        fall = start - wave
+        top = int(numpy.argmax(fall))
+        crossings = []
+        for level in (0.9, 0.6):
+            below = numpy.nonzero(fall[top:] < level * fall[top])[0]
+            if below.size == 0:
+                return math.inf
+            k = top + below[0]
+            share = (fall[k - 1] - level * fall[top]) / (fall[k - 1] - fall[k])
+            crossings.append(grid[k - 1] + share * (grid[k] - grid[k - 1]))
+        return crossings[1] - crossings[0]
+
+    target = return_time(measured)
+    if not math.isfinite(target):
+        raise spice.SimulationError("the csa output does not return from the large pulse within the run")
+
+    def modelled(scale):
+        wave = csa_response(dict(fitted, reset_range=scale), full_grid, both)
+        return return_time(wave[late] - wave[late][0] + start)
+
+    low, high = 1e-3, 1.0
+    if not modelled(low) > target > modelled(high):
+        raise spice.SimulationError(f"no reset range between {low:g} and {high:g} V returns the large "
+                                    f"pulse in {target * 1e6:.2f} us")
+    for _ in range(25):
+        middle = math.sqrt(low * high)
+        if modelled(middle) > target:
+            low = middle
+        else:
+            high = middle
+    fitted["reset_range"] = math.sqrt(low * high)
+    return fitted
+
+
+# shaper: Cs, then Rs in SECTIONS sections with the substrate capacitance at their middles
+
+def input_chain(s, gain, input_time, substrate_share):
+    """Chain matrix of the input string, for a Cf2 of one farad."""
+    resistance = input_time / gain / SECTIONS
+    substrate = substrate_share * gain / SECTIONS
+    a, b, c, d = numpy.ones_like(s), 1 / (s * gain), numpy.zeros_like(s), numpy.ones_like(s)
+    for _ in range(SECTIONS):
+        b, d = b + a * resistance / 2, d + c * resistance / 2
+        a, c = a + b * s * substrate, c + d * s * substrate
+        b, d = b + a * resistance / 2, d + c * resistance / 2
+    return a, b, c, d
+
+
+def transconductance(gain, input_time, loop_gain):
+    """The amplifier's gm for a Cf2 of one farad: loop gain over the lumped |Yin| at 1/input_time."""
+    return loop_gain * gain / (input_time * math.sqrt(2))
+
+
+def shaper_response(frequency, gain, input_time, feedback_time, loop_gain, substrate_share):
+    """Shaper output and summing node over its input: (Yf - gm) / (Yf (A + gm B)) and 1 / (A + gm B)."""
+    s = 2j * math.pi * numpy.asarray(frequency)
+    a, b, _, _ = input_chain(s, gain, input_time, substrate_share)
+    feedback = s + 1 / feedback_time
+    gm = transconductance(gain, input_time, loop_gain)
+    summing = 1 / (a + gm * b)
+    return summing * (feedback - gm) / feedback, summing
+
+
+def shaper_admittance(frequency, gain, input_time, loop_gain, substrate_share):
+    """Admittance the shaper's input presents to the buffer, over Cs."""
+    s = 2j * math.pi * numpy.asarray(frequency)
+    a, b, c, d = input_chain(s, gain, input_time, substrate_share)
+    gm = transconductance(gain, input_time, loop_gain)
+    return (c + d * gm) / (a + gm * b) / gain
+
+
+def fit_shaper(frequency, shaped, summing):
+    """Gain, both time constants, loop gain and substrate share from the shaper's response at its
+    output and at its summing node, by Levenberg-Marquardt. The summing node pins the loop gain,
+    which the output alone trades against the substrate share."""
+    inside = band(frequency, SHAPER_BAND)
+    frequency = frequency[inside]
+    measured = shaped[inside]
+    measured_summing = summing[inside]
+
+    def residual(logs):
+        # a trial far off can overflow, and its cost then reads as no improvement
+        with numpy.errstate(all="ignore"):
+            output, node = shaper_response(frequency, *numpy.exp(logs))
+            relative = numpy.concatenate([output / measured - 1, node / measured_summing - 1])
+        return numpy.concatenate([relative.real, relative.imag])
+
+    # start from an ideal CR-RC through the response's largest point
+    top = int(numpy.argmax(numpy.abs(measured)))
+    tau = 1 / (2 * math.pi * frequency[top])
+    logs, cost = levenberg_marquardt(residual, numpy.log([2 * abs(measured[top]), tau, tau, 10.0, 0.3]), 300)
+    misfit = math.sqrt(cost / (2 * frequency.size))
+    checked(misfit, "shaper")
+    gain, input_time, feedback_time, loop_gain, substrate_share = numpy.exp(logs)
+    return {"shaper_gain": gain, "input_time": input_time, "feedback_time": feedback_time,
+            "loop_gain": loop_gain, "substrate_share": substrate_share, "misfit": misfit}
+
+
+def fit_buffer(frequency, amp, buf, shaper):
+    """Buffer gain and output time from buf over the csa output: 1/gain (1 + time Yin/Cs)."""
+    inside = band(frequency, BUFFER_BAND)
+    load = shaper_admittance(frequency[inside], shaper["shaper_gain"], shaper["input_time"],
+                             shaper["loop_gain"], shaper["substrate_share"])
+    (inverse, time), misfit = linear_fit([numpy.ones_like(load), load], amp[inside] / buf[inside])
+    checked(misfit, "buffer")
+    if not (inverse > 0 and time > 0):
+        raise spice.SimulationError("the buffer's response does not fit a follower into the shaper")
+    return 1 / inverse, time / inverse
+
+
+def fit_follower(frequency, shaped, out):
+    """Follower gain and time: out over shaped is gain/(1 + s time)."""
+    inside = band(frequency, SHAPER_BAND)
+    s = 2j * math.pi * frequency[inside]
+    (inverse, time), misfit = linear_fit([numpy.ones_like(s), s], shaped[inside] / out[inside])
+    checked(misfit, "follower")
+    if not (inverse > 0 and time > 0):
+        raise spice.SimulationError("the follower's response does not fit a follower")
+    return 1 / inverse, time / inverse
+
+
+# parameters at a corner
+
+def parameters(corner, header, codes):
+    """Model parameters at each (pt, gain) of `codes`, from block runs at the corner's header.
+
+    The reset pair's input range belongs to its devices, not to its tail, so the large step
+    runs once, at the first pt.
+    """
+    codes = list(dict.fromkeys(codes))
+    folder = corner.folder
+
+    # csa in the channel
+    csa = {}
+    for pt, gain in codes:
+        name = f"model_csa_pt{pt}_gain{gain}"
+        log = spice.run(csa_deck(header, corner.netlist, pt, gain), folder, name)
+        offset = result(log, "offset")
+        if not abs(offset) < spice.AID_WINDOW:
+            raise spice.SimulationError(f"{name}: the csa output sits {offset * 1e3:.1f} mV from vref")
+        frequency, (amp_real, amp_imag, buf_real, buf_imag) = read_columns(
+            folder / f"csa_pt{pt}_gain{gain}.data", 4)
+        amp = amp_real + 1j * amp_imag
+        fit = fit_csa(frequency, amp)
+        fit.update(frequency=frequency, amp=amp, buf=buf_real + 1j * buf_imag,
+                   input_level=result(log, "in_level"), buf_level=result(log, "buf_level"))
+        csa[pt, gain] = fit
+
+    # the reset's dynamics and range on the csa's own pulses, at each pt
+    for pt in dict.fromkeys(pt for pt, _ in codes):
+        name = f"model_steps_pt{pt}"
+        log = spice.run(step_deck(header, corner.netlist, pt), folder, name)
+        if not abs(result(log, "offset")) < spice.AID_WINDOW:
+            raise spice.SimulationError(f"{name}: the csa output starts away from vref")
+        time, amp = spice.read_table(folder / f"steps_pt{pt}.data")
+        for (code_pt, gain), fit in csa.items():
+            if code_pt == pt:
+                csa[code_pt, gain] = fit_steps(time, amp, fit)
+
+    # shaper and follower
+    log = spice.run(shaper_deck(header, corner.netlist, codes, csa[codes[0]]["buf_level"]), folder,
+                    "model_shaper")
+    found = {}
+    for index, (pt, gain) in enumerate(codes):
+        frequency, (shaped_real, shaped_imag, out_real, out_imag, summing_real, summing_imag) = read_columns(
+            folder / f"shaper_pt{pt}_gain{gain}.data", 6)
+        shaped = shaped_real + 1j * shaped_imag
+        shaper = fit_shaper(frequency, shaped, summing_real + 1j * summing_imag)
+        follower_gain, follower_time = fit_follower(frequency, shaped, out_real + 1j * out_imag)
+        fit = csa[pt, gain]
+        buffer_gain, buffer_time = fit_buffer(fit["frequency"], fit["amp"], fit["buf"], shaper)
+        found[pt, gain] = Parameters(
+            pt=pt, gain=gain,
+            csa_gain=1 / fit["capacitance"], rise_time=fit["rise_time"], reset_time=fit["reset_time"],
+            reset_prompt_share=fit["reset_prompt_share"], reset_lag_time=fit["reset_lag_time"],
+            reset_range=fit["reset_range"], compensation_time=fit["compensation_time"], input_level=fit["input_level"],
+            buffer_gain=buffer_gain, buffer_time=buffer_time,
+            shaper_gain=shaper["shaper_gain"], input_time=shaper["input_time"],
+            substrate_share=shaper["substrate_share"], feedback_time=shaper["feedback_time"],
+            loop_gain=shaper["loop_gain"], follower_gain=follower_gain, follower_time=follower_time,
+            baseline=result(log, f"out_level_{index}"))
+    return found
+
+
+# the model's own runs
+
+def model_deck(parameters, charge_e, corner):
+    charge = charge_e * spice.ELECTRON_CHARGE
+    return f"""* NONA model, pt {parameters.pt}, gain {parameters.gain}, {charge_e:g} e-
+.include {ROOT / 'benches' / 'fixture.spice'}
+.temp {corner.temp:g}
+.param vdd={corner.vdd:g}
+
+Vsupply vdd 0 {{vdd}}
+Vreference reference 0 {corner.vref:g}
+Rreference reference vref 100
+Xdetector in vdd detector
+Xstimulus in vdd scintillator charge={charge:.6g} t0={spice.EVENT_TIME:g}
+Cload out 0 10p
+Nchannel in out vref vdd 0 channel
+.model channel nona {parameters.instance()}
+
+.control
+pre_osdi {MODEL}
+set num_threads=1
+save v(out)
+* The BGO source rises in 1 ns, and nothing in the model shortens the time step there, so a
+* 10 ns step would lose about 1% of the charge at the edge.
+tran 1n {spice.EVENT_TIME + spice.EVENT_WINDOW:g}
+wrdata model_{charge_e:g}.data v(out)
+.endc
+.end
+"""
+
+
+def model_pulse(parameters, charge_e, corner, folder=None):
+    """Time and output of the model on a BGO pulse of charge_e, at the corner's supply and temperature."""
+    if not MODEL.exists():
+        raise spice.SimulationError(f"{MODEL} is not built (make model)")
+    folder = folder or corner.folder
+    name = f"model_pt{parameters.pt}_gain{parameters.gain}_{charge_e:g}"
+    spice.run(model_deck(parameters, charge_e, corner), folder, name)
+    return spice.read_table(folder / f"model_{charge_e:g}.data")

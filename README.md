@@ -21,6 +21,7 @@ The preamplifier has no feedback resistor. A Krummenacher pair compares its outp
 
 ```
 make layout              # draw the csa core (build/layout/csa.gds) and extract it
+make model               # compile the channel's Verilog-A model (build/model/nona.osdi)
 make sim BENCH=pulse     # the channel's 2000 e- pulse at the typical corner
 make test                # the trim procedure's and the measurements' tests
 ```
@@ -33,11 +34,12 @@ make test                # the trim procedure's and the measurements' tests
 | --- | --- |
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice with OSDI | every simulation |
+| OpenVAF (`openvaf`) | compiles the channel's Verilog-A model |
 | IHP SG13G2 PDK under `PDK_ROOT` | device models |
 | Python 3 with numpy and pytest | command benches, trim procedure, tests |
 | Python 3 with the `klayout` module (`$PYTHON_EXE`) | draws the csa core with the kit's PCells |
 
-`.ci/run` installs make, git, numpy, pytest and klayout, prints the pending list, runs `make test`, draws and extracts the csa core with `make layout`, and then runs `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs make, git, numpy, pytest and klayout, prints the pending list, runs `make test`, draws and extracts the csa core with `make layout`, compiles the model with `make model`, and then runs `signoff run` on each configuration in `signoff/`.
 
 ## Ports
 
@@ -53,7 +55,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations that `.ci/run` made on a fresh clone at commit 205f4db with an empty HOME. It ended SIGNOFF OPEN for both, and the whole CI run took 1222 s on 8 cores. The Verilog-A model is not built. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations that `.ci/run` made on a fresh clone at commit 205f4db with an empty HOME. It ended SIGNOFF OPEN for both, and the whole CI run took 1222 s on 8 cores. The Verilog-A model came later and is not in this run. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
@@ -72,7 +74,7 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | reset_pm | at least 55 deg | 76.4 deg worst | fast_hot, 85 C | met | extracted core |
 | startup | at most 20 us | no figure, the bench stops with timestep too small during the ramp | -40 C | unmet, pending | extracted core |
 | supply_current | at most 0.6 mA | 0.514 mA | tt | met | extracted core |
-| model_agreement | at most 3% | no model yet | | not built, pending | none |
+| model_agreement | at most 3% | see Model below | all three | not in this run | model against extracted core |
 | reset_decay_31pa (ours) | 8 to 12 us | 8.97 to 10.77 us | all three | met | extracted core |
 | reset_decay_1na (ours) | 8 to 12 us | 8.41 to 10.22 us | all three | met | extracted core |
 | reset_offset (ours) | -20 to 20 mV | -6.34 to 4.34 mV | slow_cold, -40 C, six samples | met | extracted core |
@@ -86,6 +88,20 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 The csa core (`cells/csa.spice`) is drawn by `layout/csa.py` with the kit's PCells, and `signoff/csa.toml` checks it. It measures 169.9 by 97.6 um (16583 um²), the kit's DRC deck finds no error, and LVS matches. The input transistor is one 140-finger device beside `in`. The reset pair, its mirror and the slow loop's pair are interdigitated between dummies, and the 21 cap_cmim units of Cf and Ctest share one array inside a ring of dummy units.
 
 Magic writes every finger as a device of its own, which made the pulse bench at tt take 3 min 44 s against 30 s on the schematic, so `make layout` merges the parallel fingers into one device each (`layout/merge.py`). signoff checks that the merged netlist still matches the schematic and holds Magic's capacitance, 770 fF of wiring. The pulse bench at tt gives 29.43 mV on the extracted core against 29.78 mV on the schematic of this commit (`signoff sim --schematic`). The extraction finds 2.33 fF between `in` and `fb`, above our target of about 1 fF, all of it inside the capacitor array (see `doc/failures/layout.md`). It lowers the csa's step by about 1.8%, which the trim takes up. `doc/csa_layout.png` (`make layout-png`) shows the layout.
+
+## Model
+
+`model/nona.va` is a Verilog-A model of the channel at one pair of codes, compiled by OpenVAF. The csa integrates the input current on its feedback capacitance and rises with one time constant. Its reset is a tanh-limited transconductance of which a share follows the csa output at once and the rest through a lag of about 3 us (the pair's mirror), and a slow integrator carries the detector leakage. The buffer drives the shaper's input through its output resistance. The shaper's input string is Cs and Rs in four sections with the rppd's substrate capacitance at their middles, its feedback is Rf parallel Cf2, and its amplifier is a transconductance set by the loop gain at 1/(Rs Cs). The follower adds its gain, its time constant and the baseline.
+
+`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset conductance and the compensation, and the csa's buffer into the shaper. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the reset's lag and its input range. An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The first figures, from `signoff sim` on the work tree just before the model's first commit (extracted core):
+
+| corner | codes | model | channel | difference | model at the centre codes |
+| --- | --- | --- | --- | --- | --- |
+| tt | pt 7, gain 9 | 29.442 mV | 29.468 mV | -0.09% | 29.521 mV |
+| slow_cold | pt 2, gain 14 | 29.561 mV | 29.391 mV | +0.58% | 27.769 mV |
+| fast_hot | pt 13, gain 4 | 29.210 mV | 29.250 mV | -0.14% | 31.149 mV |
+
+The model has no test pin, so the self-test charge is not modelled. `doc/failures/model.md` records what the first fits missed.
 
 ## Trim
 
@@ -107,9 +123,10 @@ The procedure refuses a missing, swapped or garbled reading, a second reading at
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block (`csa`, `csa_bias`, `shaper`, `follower`, `bias`) and `nona.spice`, which wires them |
 | `layout/` | the script that draws the csa core, the one that merges its extracted fingers, and the one that draws its picture |
+| `model/` | the channel's Verilog-A model |
 | `benches/` | ngspice decks and command benches, and the bench fixture |
 | `nona/` | the production trim procedure |
-| `testbench/` | the command benches' deck builder and measurements |
+| `testbench/` | the command benches' deck builder and measurements, and the model's parameter extraction |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration and report script of `make crossings`, which CI does not run |
 | `tests/` | tests, their cases and the planted faults |
