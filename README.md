@@ -93,7 +93,7 @@ Magic writes every finger as a device of its own, which made the pulse bench at 
 
 `model/nona.va` is a Verilog-A model of the channel at one pair of codes, compiled by OpenVAF. The csa integrates the input current on its feedback capacitance and rises with one time constant. Its reset is a tanh-limited transconductance of which a share follows the csa output at once and the rest through a lag of about 3 us (the pair's mirror), and a slow integrator carries the detector leakage. The buffer drives the shaper's input through its output resistance. The shaper's input string is Cs and Rs in four sections with the rppd's substrate capacitance at their middles, its feedback is Rf parallel Cf2, and its amplifier is a transconductance set by the loop gain at 1/(Rs Cs). The follower adds its gain, its time constant and the baseline.
 
-`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset conductance and the compensation, and the csa's buffer into the shaper. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the reset's lag and its input range. An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The first figures, from `signoff sim` on the work tree just before the model's first commit (extracted core):
+`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset conductance and the compensation, and the csa's buffer into the shaper. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the reset's lag and its input range. An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The first figures come from `signoff sim` on the work tree just before the model's first commit (extracted core), and the runs at tt and slow_cold gave the same figures again at commit 975bff8.
 
 | corner | codes | model | channel | difference | model at the centre codes |
 | --- | --- | --- | --- | --- | --- |

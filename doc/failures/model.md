@@ -24,7 +24,7 @@ At slow_cold the 40000 e- pulse slews the csa output back at about 2.4 mV/us, an
 
 ## Results
 
-Model bench (`signoff sim signoff/nona.toml model --corner CORNER`), work tree just before the first commit of the model, with the extracted csa core and the other blocks as schematics.
+Model bench (`signoff sim signoff/nona.toml model --corner CORNER`), work tree just before the first commit of the model, with the extracted csa core and the other blocks as schematics. The runs at tt and slow_cold gave the same figures again at commit 975bff8.
 
 | corner | codes | model peak | channel peak | difference | model at the centre codes |
 |---|---|---|---|---|---|
