@@ -7,7 +7,7 @@ PYTHON ?= python3
 # the Python that has the klayout module (the machine's $PYTHON_EXE)
 PYTHON_EXE ?= python3
 
-.PHONY: sim test signoff pending gds layout layout-png crossings
+.PHONY: sim test signoff pending gds layout layout-png crossings code-table
 
 # the csa core's extracted netlist, which every bench simulates
 LAYOUT = build/layout/csa_extracted.spice
@@ -54,3 +54,15 @@ crossings: $(LAYOUT)
 		--out build/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status
 	$(PYTHON) crossings/report.py build/crossings $$(cat build/crossings.status) \
 		$$(cat build/crossings.commit) > doc/crossings.md
+
+# the trim procedure's code table, from 31 channel runs at tt, outside CI
+# The table depends on the channel and its benches alone, so only those make the state dirty.
+code-table: $(LAYOUT)
+	@mkdir -p build
+	state=$$(git rev-parse --short HEAD); \
+	if [ -n "$$(git status --porcelain -- cells benches testbench layout signoff records)" ]; then \
+		state="$$state with uncommitted changes to the channel or its benches"; fi; \
+	echo "$$state" > build/code_table.commit
+	signoff sim records/records.toml code_table --corner tt --out build/records
+	$(PYTHON) records/code_table.py build/records/spec/code_table/tt/command.log \
+		"extracted csa core, other blocks schematic, at $$(cat build/code_table.commit)"
