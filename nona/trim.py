@@ -20,8 +20,8 @@ PEAKING_TOLERANCE = 0.06
 GAIN_TOLERANCE = 0.03
 
 # A second reading further than this from its prediction belongs to another die or another
-# step. The table holds the typical corner, and the other corners move each code's share of
-# the peak and of the gain by up to about 1.5%.
+# step. The table holds the typical corner only, but the trim bench's second readings fell
+# within 0.6% of their prediction at all three corners, mismatch samples included.
 FOLLOW = 0.04
 
 # readings outside these bounds are refused as garbled or swapped

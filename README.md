@@ -89,7 +89,14 @@ Magic writes every finger as a device of its own, which made the pulse bench at 
 
 ## Trim
 
-The tester injects 2000 e- through its own 1 pF calibration capacitor at 27 C and 3.3 V and takes two readings. The first, at both codes 8, gives the output's height and peaking time, and `python3 -m nona.trim readings.csv` returns pt from it. The tester applies pt, keeps gain 8, reads the height again and adds that row to the file. The procedure then returns both codes, with the gain code solved from the second reading, because the pt code moves the gain by up to 4% in a way no table holds. A die whose pt stays 8 needs no second reading. The file has one reading a row:
+The tester injects 2000 e- through its own 1 pF calibration capacitor at 27 C and 3.3 V and reads the output's height and peaking time in two steps. The first reading is taken at pt 8 and gain 8, and the pt step returns each die's pt from it. The tester applies that pt, keeps gain 8 and reads again, and the gain step returns both codes from the two readings. We solve the gain code from the second reading, so the gain that pt leaves is measured rather than predicted. The pt code moves the gain by up to 4%, and 1.8% of that at its carry from 7 to 8. A die whose pt stays 8 needs no second reading, since its first reading serves as both.
+
+| step | command | reads | prints |
+| --- | --- | --- | --- |
+| 1 | `python3 -m nona.trim pt first.csv` | each die's reading at pt 8 and gain 8 | `die,pt,predicted_peaking_us` |
+| 2 | `python3 -m nona.trim gain first.csv second.csv` | both readings of each die, in one file or several | `die,pt,gain,predicted_peaking_us,predicted_gain_v_per_fc` |
+
+A file (or `-` for stdin) has one reading a row, under a header that names these columns in any order:
 
 | column | content |
 | --- | --- |
@@ -97,9 +104,25 @@ The tester injects 2000 e- through its own 1 pF calibration capacitor at 27 C an
 | pt, gain | the codes the reading was taken at |
 | amplitude_mv | pulse height above the baseline, mV |
 | peaking_us | time from the charge step to the peak, us |
-| charge_e | injected charge, electrons |
+| charge_e | injected charge, electrons, equal in both readings |
 
-The procedure refuses a missing, swapped or garbled reading, a second reading at other codes than the ones it returned, and a second reading that does not follow the first (more than 5% off its predicted peaking or 6% off the first height). Its tables of each code's gain and peak are fitted to the trim bench's code table at the typical corner.
+The command prints codes only when every die in its files can be trimmed. Otherwise it names the file and line or the die with the reason on stderr, prints no code and exits with 1 (2 for a wrong command line). It refuses a missing, repeated, swapped or garbled reading, a second reading at other codes than the pt step asked for, and a second reading more than 4% off the height or peaking that the table predicts from the first, which is another die's reading or the two steps swapped. A die that no code brings within 6% of 1.0 us, or within 3% of 0.1 V/fC, lies outside the trim range and is refused too.
+
+The procedure takes each code's effect from `nona/code_table.csv`, which holds the gain and peaking of every pt code at gain 8 and every gain code at pt 8, with their scales relative to code 8. The table is generated from 31 channel runs of the 2000 e- calibration pulse at tt, 27 C and 3.3 V, with the extracted csa core and the other blocks as schematics, and its first line names that run and its commit. pt spans 0.749 to 1.237 of the centre peaking and gain 0.817 to 1.157 of the centre gain.
+
+| command | what it does |
+| --- | --- |
+| `make code-table` | runs `signoff sim records/records.toml code_table --corner tt --out build/records` (31 runs, two at a time, about 8 minutes), then `records/code_table.py`, which writes the table from the figures the bench printed |
+| `make test` | includes a test that the committed table is exactly what the generator writes from that run's figures, kept in `tests/cases/code_table_tt.log` |
+| `make sim BENCH=trim` | trims one die as the tester does and measures it at the corner |
+
+With the generated table, the trim bench (`signoff sim signoff/nona.toml trim`, extracted csa core with the other blocks as schematics, commit 3df787b) trims each corner's die at 27 C and 3.3 V and then holds both rows over -40 to 85 C. Its second readings lay within 0.6% of what the table predicts from the first, mismatch samples included. The runs are recorded in `doc/failures/trim.md`.
+
+| corner | codes | peaking after trim | gain after trim | six mismatch samples, gain |
+| --- | --- | --- | --- | --- |
+| tt | pt 7, gain 9 | 0.994 to 1.042 us | 0.0989 to 0.0994 V/fC | 0.0991 to 0.1008 V/fC at 27 C |
+| slow_cold | pt 2, gain 14 | 0.992 to 1.038 us | 0.0991 to 0.0994 V/fC | 0.0985 to 0.1001 V/fC at -40 C |
+| fast_hot | pt 13, gain 4 | 0.968 to 1.016 us | 0.0985 to 0.0992 V/fC | 0.0987 to 0.1008 V/fC at 85 C |
 
 ## Layout of the project
 
@@ -108,9 +131,10 @@ The procedure refuses a missing, swapped or garbled reading, a second reading at
 | `cells/` | one SPICE subcircuit a block (`csa`, `csa_bias`, `shaper`, `follower`, `bias`) and `nona.spice`, which wires them |
 | `layout/` | the script that draws the csa core, the one that merges its extracted fingers, and the one that draws its picture |
 | `benches/` | ngspice decks and command benches, and the bench fixture |
-| `nona/` | the production trim procedure |
+| `nona/` | the production trim procedure and its code table |
 | `testbench/` | the command benches' deck builder and measurements |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration and report script of `make crossings`, which CI does not run |
+| `records/` | the configuration and the table generator of `make code-table`, which CI does not run |
 | `tests/` | tests, their cases and the planted faults |
 | `doc/` | design review, the crossings report, the layout's picture and the notes on each design failure |

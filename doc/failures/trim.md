@@ -21,3 +21,20 @@ The third attempt changes the procedure itself. The tester reads height and peak
 The trim bench at tt (schematic, with the shaper reference of the shaper's note) read 31.932 mV and 1.0229 us at the centre codes, picked pt 7, and read 31.373 mV at pt 7, 1.75% lower. It picked gain 9 and gave 0.1001 V/fC at 27 C, where the single reading had left 0.0977 V/fC. The six mismatch samples of the same bench at tt and 27 C all picked pt 7 and gain 9 and gave 0.0998 to 0.1007 V/fC. The results at every corner are in the shaper's note, under the drift over temperature.
 
 The second reading costs one more channel transient in each run of the trim, enc and linearity benches whose die needs a pt other than 8. The trim bench takes its centre and trimmed figures from the tester's own runs where the corner is the tester's condition (27 C and 3.3 V), which saves one or two runs at tt.
+
+## Generated code table
+
+The fitted tables also missed the pt code's carry from 7 to 8 in the peaking. The code table bench at tt (extracted csa core, commit a8e8727) reads 1.0142 us at pt 7 and 1.0284 us at pt 8, a step of 1.4% where the other steps are near 3.4%, while the fitted table put 3.2% there. That is why the second reading's peaking needed 5% of tolerance. The procedure now takes every code's scale from `nona/code_table.csv`, which `make code-table` generates from 31 channel runs at tt, 27 C and 3.3 V, and it predicts the second reading's height from the pt code's own gain in the same table. It refuses a second reading more than 4% off either prediction.
+
+Over all the trim bench runs below, the second reading lay within 0.24% of its predicted height and 0.52% of its predicted peaking, the worst at slow_cold in a mismatch sample.
+
+| run | codes | peaking after trim, -40 / 27 / 85 C | gain after trim, -40 / 27 / 85 C |
+| --- | --- | --- | --- |
+| tt | pt 7, gain 9 | 0.9937 / 1.0153 / 1.0418 us | 0.09944 / 0.09926 / 0.09890 V/fC |
+| tt, six mismatch samples at 27 C | pt 6 or 7, gain 9 or 10 | 0.9856 to 1.0183 us | 0.09912 to 0.10079 V/fC |
+| slow_cold | pt 2, gain 14 | 0.9917 / 1.0117 / 1.0380 us | 0.09930 / 0.09941 / 0.09908 V/fC |
+| slow_cold, six mismatch samples at -40 C | pt 2, gain 14 | 0.9930 to 1.0034 us | 0.09852 to 0.10010 V/fC |
+| fast_hot | pt 13, gain 4 | 0.9679 / 0.9903 / 1.0155 us | 0.09918 / 0.09897 / 0.09852 V/fC |
+| fast_hot, six mismatch samples at 85 C | pt 13, gain 4 or 5 | 1.0161 to 1.0232 us | 0.09866 to 0.10077 V/fC |
+
+These come from `signoff sim signoff/nona.toml trim` at tt, and at slow_cold and fast_hot together, on the extracted csa core with the other blocks as schematics, at commit 3df787b. The mismatch rows at slow_cold and fast_hot ran because `--corner` moves the gain_mismatch row there too. Every row holds, and the worst figures are 1.0418 us (tt, 85 C) and 0.09852 V/fC (fast_hot, 85 C, and a slow_cold sample). The codes at tt nominal are the ones the fitted tables chose.
