@@ -82,3 +82,15 @@ code-table: $(LAYOUT)
 	signoff sim records/records.toml code_table --corner tt --out build/records
 	$(PYTHON) records/code_table.py build/records/spec/code_table/tt/command.log \
 		"extracted csa core, other blocks schematic, at $$(cat build/code_table.commit)"
+
+# records on the Verilog-A model, outside CI: code tables and linearity at each corner, and a
+# synthetic lot trimmed by the production procedure, written to doc/records.md
+RECORD_CORNERS = tt,slow_cold,fast_hot,slow_tester,fast_tester
+records: $(LAYOUT) $(MODEL)
+	@mkdir -p build
+	git describe --always --dirty > build/records.commit
+	signoff sim records/records.toml model_records --corner $(RECORD_CORNERS) -j 5 \
+		--out build/records_model > build/records_model.log 2>&1; echo $$? > build/records_model.status
+	$(PYTHON) records/lot.py build/records_model > build/records_lot.log 2>&1; echo $$? > build/records_lot.status
+	$(PYTHON) records/report.py build/records_model $$(cat build/records_model.status) \
+		$$(cat build/records_lot.status) $$(cat build/records.commit) > doc/records.md

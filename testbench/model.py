@@ -624,9 +624,8 @@ def parameters(corner, header, codes):
 
 # the model's own runs
 
-def model_deck(parameters, charge_e, corner):
-    charge = charge_e * spice.ELECTRON_CHARGE
-    return f"""* NONA model, pt {parameters.pt}, gain {parameters.gain}, {charge_e:g} e-
+def model_deck(parameters, charge_e, corner, kind="scintillator"):
+    return f"""* NONA model, pt {parameters.pt}, gain {parameters.gain}, {charge_e:g} e-, {kind}
 .include {ROOT / 'benches' / 'fixture.spice'}
 .temp {corner.temp:g}
 .param vdd={corner.vdd:g}
@@ -635,7 +634,7 @@ Vsupply vdd 0 {{vdd}}
 Vreference reference 0 {corner.vref:g}
 Rreference reference vref 100
 Xdetector in vdd detector
-Xstimulus in vdd scintillator charge={charge:.6g} t0={spice.EVENT_TIME:g}
+{spice.stimulus_line(charge_e, kind)}
 Cload out 0 10p
 Nchannel in out vref vdd 0 channel
 .model channel nona {parameters.instance()}
@@ -647,17 +646,17 @@ save v(out)
 * The BGO source rises in 1 ns, and nothing in the model shortens the time step there, so a
 * 10 ns step would lose about 1% of the charge at the edge.
 tran 1n {spice.EVENT_TIME + spice.EVENT_WINDOW:g}
-wrdata model_{charge_e:g}.data v(out)
+wrdata model_{kind}_{charge_e:g}.data v(out)
 .endc
 .end
 """
 
 
-def model_pulse(parameters, charge_e, corner, folder=None):
-    """Time and output of the model on a BGO pulse of charge_e, at the corner's supply and temperature."""
+def model_pulse(parameters, charge_e, corner, folder=None, kind="scintillator"):
+    """Time and output of the model on a charge_e pulse, at the corner's supply and temperature."""
     if not MODEL.exists():
         raise spice.SimulationError(f"{MODEL} is not built (make model)")
     folder = folder or corner.folder
-    name = f"model_pt{parameters.pt}_gain{parameters.gain}_{charge_e:g}"
-    spice.run(model_deck(parameters, charge_e, corner), folder, name)
-    return spice.read_table(folder / f"model_{charge_e:g}.data")
+    name = f"model_pt{parameters.pt}_gain{parameters.gain}_{kind}_{charge_e:g}"
+    spice.run(model_deck(parameters, charge_e, corner, kind), folder, name)
+    return spice.read_table(folder / f"model_{kind}_{charge_e:g}.data")

@@ -112,15 +112,19 @@ def run(deck, folder, name):
     return text
 
 
-def pulse(corner, header, pt, gain, charge_e, kind, name, stop=None):
-    """Time and output of one pulse: a tester step ('calibration') or a BGO pulse ('scintillator')."""
+def stimulus_line(charge_e, kind):
+    """The fixture's charge source: a tester step ('calibration') or a BGO pulse ('scintillator')."""
     charge = charge_e * ELECTRON_CHARGE
     if kind == "calibration":
-        stimulus = f"Xstimulus in calibration step={charge / 1e-12:.6g} t0={EVENT_TIME:g}"
-    elif kind == "scintillator":
-        stimulus = f"Xstimulus in vdd scintillator charge={charge:.6g} t0={EVENT_TIME:g}"
-    else:
-        raise ValueError(f"unknown stimulus {kind}")
+        return f"Xstimulus in calibration step={charge / 1e-12:.6g} t0={EVENT_TIME:g}"
+    if kind == "scintillator":
+        return f"Xstimulus in vdd scintillator charge={charge:.6g} t0={EVENT_TIME:g}"
+    raise ValueError(f"unknown stimulus {kind}")
+
+
+def pulse(corner, header, pt, gain, charge_e, kind, name, stop=None):
+    """Time and output of one pulse: a tester step ('calibration') or a BGO pulse ('scintillator')."""
+    stimulus = stimulus_line(charge_e, kind)
     stop = stop or EVENT_TIME + EVENT_WINDOW
     table = f"{name}.data"
     analysis = f"""save v(out) v(xdut.amp) v(vref)
