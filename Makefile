@@ -91,6 +91,6 @@ records: $(LAYOUT) $(MODEL)
 	git describe --always --dirty > build/records.commit
 	signoff sim records/records.toml model_records --corner $(RECORD_CORNERS) -j 5 \
 		--out build/records_model > build/records_model.log 2>&1; echo $$? > build/records_model.status
-	$(PYTHON) records/lot.py build/records_model > build/records_lot.log 2>&1; echo $$? > build/records_lot.status
+	PYTHONPATH=. $(PYTHON) records/lot.py build/records_model > build/records_lot.log 2>&1; echo $$? > build/records_lot.status
 	$(PYTHON) records/report.py build/records_model $$(cat build/records_model.status) \
 		$$(cat build/records_lot.status) $$(cat build/records.commit) > doc/records.md

@@ -557,7 +557,6 @@ def plot_codes(table, ranges, kind, path, footer):
 # area
 
 BLOCKS = ("csa", "csa_bias", "shaper", "follower", "bias")
-CORE_AREA_UM2 = 16583
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[+-]?\d+)?)(meg|[fpnumkg])?(?!\w)", re.IGNORECASE)
 
@@ -617,22 +616,31 @@ def device_area(subcircuits, name, given=None):
     return total * 1e12
 
 
-def area_table():
+def core_area(core_run):
+    """The drawn core's area in um², from the sign-off run of its own configuration."""
+    path = core_run / "report.json"
+    try:
+        return float(json.loads(read_text(path))["figures"]["csa.area_um2"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path} gives no csa.area_um2: {error}") from None
+
+
+def area_table(core_area_um2):
     """The drawn core's area, every block's device area, and the channel scaled by the core's ratio."""
     subcircuits = {}
     for block in BLOCKS:
         subcircuits.update(read_subcircuits(read_text(ROOT / "cells" / f"{block}.spice")))
     areas = {block: device_area(subcircuits, block) for block in BLOCKS}
-    ratio = CORE_AREA_UM2 / areas["csa"]
+    ratio = core_area_um2 / areas["csa"]
     lines = ["| block | state | device area (um²) | area (um²) |", "|---|---|---|---|"]
     for block in BLOCKS:
         drawn = block == "csa"
-        area = f"{CORE_AREA_UM2}, drawn" if drawn else f"about {significant(areas[block] * ratio, 2)}"
+        area = f"{core_area_um2:.0f}, drawn" if drawn else f"about {significant(areas[block] * ratio, 2)}"
         lines.append(f"| {block} | {'drawn' if drawn else 'schematic'} | {areas[block]:.0f} | {area} |")
     others = sum(areas[block] for block in BLOCKS if block != "csa")
-    total = CORE_AREA_UM2 + others * ratio
+    total = core_area_um2 + others * ratio
     lines.append(f"| channel | | {sum(areas.values()):.0f} | about {significant(total, 2)} |")
-    return "\n".join(lines), ratio, CORE_AREA_UM2 + others, total
+    return "\n".join(lines), ratio, core_area_um2 + others, total
 
 
 # datasheet
@@ -652,6 +660,8 @@ def main(arguments=None):
     parser.add_argument("commit", help="the commit that the run was made at")
     parser.add_argument("--code-table", type=pathlib.Path,
                         help="gain and peaking of every code at tt (nona/code_table.csv)")
+    parser.add_argument("--core-run", type=pathlib.Path,
+                        help="folder of the same run's signoff/csa.toml (default: csa beside the run)")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "datasheet.md")
     parser.add_argument("--figures", type=pathlib.Path, default=ROOT / "doc" / "datasheet")
     options = parser.parse_args(arguments)
@@ -667,7 +677,8 @@ def main(arguments=None):
     trim_codes, ranges = trim_table(run)
     found = pulses(run)
     code_table = read_code_table(options.code_table) if options.code_table else None
-    area = area_table()
+    drawn_area = core_area(options.core_run or run.parent / "csa")
+    area = area_table(drawn_area)
 
     # curves
     options.figures.mkdir(parents=True, exist_ok=True)
@@ -701,6 +712,7 @@ def main(arguments=None):
                        "The code table (`nona/code_table.csv`) was not given to this run of the generator, so the "
                        "curves show only the trim bench's codes 0 and 15 at 27 C and each corner's supply."),
         "selftest": selftest_text(values),
+        "core_area": f"{drawn_area:.0f}",
         "area_table": area[0],
         "area_ratio": f"{area[1]:.2f}",
         "area_least": significant(area[2], 3),

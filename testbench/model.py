@@ -385,7 +385,10 @@ def levenberg_marquardt(residual, logs, iterations=200):
             moved[k] += 1e-6
             jacobian[:, k] = (residual(moved) - base) / 1e-6
         normal = jacobian.T @ jacobian
-        step = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal)), -jacobian.T @ base)
+        # A parameter held at its bound has a zero column, so the scaled damping alone leaves
+        # the system singular; a floor of 1e-12 of the largest diagonal keeps it solvable.
+        scale = numpy.diag(normal) + 1e-12 * max(float(numpy.max(numpy.diag(normal))), 1e-300)
+        step = numpy.linalg.solve(normal + damping * numpy.diag(scale), -jacobian.T @ base)
         trial_cost = float(numpy.sum(residual(logs + step) ** 2))
         if trial_cost < cost:
             done = cost - trial_cost < 1e-9 * cost

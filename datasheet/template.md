@@ -90,7 +90,7 @@ Gain and peaking time over each pt code and each gain code. {{code_table}}
 
 ![Gain and peaking over the gain code]({{figures}}/gain_code.png)
 
-The drawn csa core, 169.9 by 97.6 um (16583 um²), from `make layout-png`.
+The drawn csa core, {{core_area}} um², from `make layout-png`.
 
 ![csa core layout](csa_layout.png)
 
@@ -124,6 +124,6 @@ The second reading is needed because the pt code moves the gain by up to 4%, by 
 
 ### Area
 
-Only the csa core is drawn, at 16583 um². The other blocks are still schematics, so the channel's area is an estimate. We sum each block's device area from its netlist (MOS gate and diffusions, rppd body, cap_cmim plate) and scale the undrawn blocks by the drawn core's ratio of its area to its device area, {{area_ratio}}. The channel then comes to about {{area_estimate}} mm², and to at least {{area_least}} um² with no wiring and no space between devices. Most of it is the shaper's rppd strings and Cs array and the gate filters of csa_bias, which pack differently from the transistor-heavy core, so the estimate is rough either way.
+Only the csa core is drawn, at {{core_area}} um². The other blocks are still schematics, so the channel's area is an estimate. We sum each block's device area from its netlist (MOS gate and diffusions, rppd body, cap_cmim plate) and scale the undrawn blocks by the drawn core's ratio of its area to its device area, {{area_ratio}}. The channel then comes to about {{area_estimate}} mm², and to at least {{area_least}} um² with no wiring and no space between devices. Most of it is the shaper's rppd strings and Cs array and the gate filters of csa_bias, which pack differently from the transistor-heavy core, so the estimate is rough either way.
 
 {{area_table}}
