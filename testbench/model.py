@@ -641,6 +641,8 @@ Xdetector in vdd detector
 Cload out 0 10p
 Nchannel in out vref vdd 0 channel
 .model channel nona {parameters.instance()}
+* The trapezoidal rule rang up without bound at one code of the slow corner, before any pulse.
+.options method=gear reltol=1e-4
 
 .control
 pre_osdi {MODEL}

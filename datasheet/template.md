@@ -74,6 +74,8 @@ The trim bench trims each process corner as the tester does, at 27 C and 3.3 V w
 
 {{trim_codes}}
 
+The full pt and gain code tables at each corner, the linearity over 42 charges from 50 to 8000 e- and a synthetic lot trimmed by the production procedure are longer than a sign-off run allows. They run on the Verilog-A model (`make records`) and are in [Records on the model](records.md), which names its own run.
+
 ## Curves
 
 The output pulse for 500, 2000 and 8000 e- of BGO charge at the trimmed codes, from the linearity bench at each corner's own supply and temperature. At tt the heights are {{pulse_heights}}. The three corners lie almost on top of each other, since each is trimmed to the same gain and peaking time.
