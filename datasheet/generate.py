@@ -41,6 +41,7 @@ PARAMETERS = {
     "reset_pm": "Reset loop phase margin",
     "startup": "Start-up after a supply ramp",
     "model_agreement": "Model against transistors, 2000 e- peak",
+    "model_function_typical": "Model output peak, 2000 e- BGO pulse, centre codes",
     "reset_decay_31pa": "Reset decay constant, 31 pA leakage",
     "reset_decay_1na": "Reset decay constant, 1 nA leakage",
     "reset_offset": "csa output offset from vref, mismatch",
@@ -178,15 +179,12 @@ def read_report(run):
 
 def bench_source(run, bench):
     """Which netlists a bench's runs simulated: the model, the extracted core or schematics."""
-    if bench == "model":
-        return "model"
     cells = sorted((run / "spec" / bench).glob("*/cells.spice"))
     if not cells:
         raise DatasheetError(f"the run has no cells.spice for the bench {bench}")
-    text = read_text(cells[0])
-    if "extracted by the project" in text:
-        return "extracted core"
-    return "schematic"
+    channel = "extracted core" if "extracted by the project" in read_text(cells[0]) else "schematic"
+    # the model bench holds the model against the channel's transistors
+    return f"model, against the {channel}" if bench == "model" else channel
 
 
 def bench_figures(path):
@@ -272,9 +270,12 @@ def characteristics(run, rows, corners, values, statuses):
             groups = {(): []}
         bench = row["bench"]
         if bench not in sources:
-            ran = bench == "model" or (run / "spec" / bench).is_dir()
+            ran = (run / "spec" / bench).is_dir()
             sources[bench] = bench_source(run, bench) if ran else "not run"
         source = sources[bench]
+        # a figure of the model alone, not its agreement with the transistors
+        if bench == "model" and row["figure"] != "model.peak_error_pct":
+            source = "model"
         for key, group in groups.items():
             least, typical, greatest = summary(group, corners)
             conditions = conditions_text(group, row, corners)
@@ -403,7 +404,8 @@ def read_code_table(path):
     """nona/code_table.csv: gain and peaking at every pt code and every gain code."""
     table = {"pt": {}, "gain": {}}
     with open_or_fail(path) as stream:
-        reader = csv.DictReader(stream)
+        # its first line names the run that generated it
+        reader = csv.DictReader(line for line in stream if not line.startswith("#"))
         columns = {"kind", "code", "gain_v_per_fc", "peaking_us"}
         if not reader.fieldnames or not columns <= set(reader.fieldnames):
             raise DatasheetError(f"{path}: needs the columns {', '.join(sorted(columns))}")

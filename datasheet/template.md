@@ -60,7 +60,7 @@ The figures below come from the `signoff run` of `signoff/nona.toml` at commit {
 
 {{corners}}
 
-The source column says what was simulated. "extracted core" is the csa core's extracted netlist (Magic's, with the parallel fingers merged) together with the schematics of csa_bias, shaper, follower and bias, which keep their estimated wire loads. signoff's own table labels these rows "schematic" because most of the channel is still schematic. "schematic" is schematics alone, and "model" is the Verilog-A model, whose rows appear here once its bench is in the run. Rows marked "ours" are the project's own, not the specification's, and "printed" figures are bench outputs that no row judges.
+The source column says what was simulated. "extracted core" is the csa core's extracted netlist (Magic's, with the parallel fingers merged) together with the schematics of csa_bias, shaper, follower and bias, which keep their estimated wire loads. signoff's own table labels these rows "schematic" because most of the channel is still schematic. "schematic" is schematics alone, and "model" is the Verilog-A model, with its parameters taken from block runs at the same corner in the model bench. Rows marked "ours" are the project's own, not the specification's, and "printed" figures are bench outputs that no row judges.
 
 {{characteristics}}
 
