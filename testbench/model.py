@@ -641,8 +641,9 @@ Xdetector in vdd detector
 Cload out 0 10p
 Nchannel in out vref vdd 0 channel
 .model channel nona {parameters.instance()}
-* The trapezoidal rule rang up without bound at one code of the slow corner, before any pulse.
-.options method=gear reltol=1e-4
+* The trapezoidal rule rang up without bound at one code of the slow corner before any pulse,
+* and a tighter reltol stopped the tester's step with timestep too small at others.
+.options method=gear
 
 .control
 pre_osdi {MODEL}
