@@ -67,8 +67,9 @@ crossings: $(LAYOUT)
 RUN ?= build/signoff/nona
 RUN_COMMIT ?= $(shell git describe --always --dirty)
 CODE_TABLE ?= nona/code_table.csv
+MADE_BY ?= run in a work tree
 datasheet:
-	$(PYTHON) datasheet/generate.py $(RUN) $(RUN_COMMIT) \
+	$(PYTHON) datasheet/generate.py $(RUN) $(RUN_COMMIT) --made-by "$(MADE_BY)" \
 		$(if $(wildcard $(CODE_TABLE)),--code-table $(CODE_TABLE))
 
 # the trim procedure's code table, from 31 channel runs at tt, outside CI

@@ -660,6 +660,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=pathlib.Path, help="folder of a signoff run of signoff/nona.toml")
     parser.add_argument("commit", help="the commit that the run was made at")
+    parser.add_argument("--made-by", default="run in a work tree",
+                        help="how the run was made, for the datasheet's text")
     parser.add_argument("--code-table", type=pathlib.Path,
                         help="gain and peaking of every code at tt (nona/code_table.csv)")
     parser.add_argument("--core-run", type=pathlib.Path,
@@ -696,7 +698,7 @@ def main(arguments=None):
     heights = {corner: {charge: found[corner][charge][2] * 1e3 for charge in PULSE_CHARGES} for corner in CORNERS}
     fields = {
         "commit": options.commit,
-        "run": str(run),
+        "made_by": options.made_by,
         "verdict": verdict,
         "corners": corner_table(corners),
         "characteristics": "\n".join(table_lines + extra_lines),

@@ -107,9 +107,17 @@ def trim_die(tables, number, position, folder):
         row.update(status=f"refused: {error}")
         return row
     amplitude, peaking = reading(die_parameters(tables, position, codes.pt, codes.gain), folder / "trimmed")
-    row.update(status="trimmed", pt=codes.pt, gain=codes.gain, gain_v_per_fc=amplitude / CHARGE_FC,
+    row.update(status="trimmed", pt=codes.pt, gain=codes.gain, gain_v_per_fc=amplitude * 1e-3 / CHARGE_FC,
                peaking_us=peaking)
     return row
+
+
+def settled_die(tables, number, position, folder):
+    """A die whose model runs fail is kept in the lot as a failure, with its reason."""
+    try:
+        return trim_die(tables, number, position, folder)
+    except (spice.SimulationError, MeasurementError) as error:
+        return {"die": number, "position": position, "status": f"model run failed: {error}"}
 
 
 def composition_check(tables, trimmed, folder):
@@ -148,7 +156,7 @@ def main(argv=None):
         folder = run / "lot"
         composition = composition_check(tables, trimmed, folder)
         with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            rows = list(pool.map(lambda item: trim_die(tables, item[0], item[1], folder),
+            rows = list(pool.map(lambda item: settled_die(tables, item[0], item[1], folder),
                                  enumerate(positions(), start=1)))
     except (LotError, spice.SimulationError, MeasurementError) as error:
         print(f"lot: {error}", file=sys.stderr)
@@ -169,7 +177,7 @@ def main(argv=None):
               for corner, (pt, gain), actual, composed, difference in composition]
     (run / "lot_product_rule.csv").write_text("\n".join(lines) + "\n")
     done = [row for row in rows if row["status"] == "trimmed"]
-    print(f"lot: {len(rows)} dies, {len(done)} trimmed, {len(rows) - len(done)} refused; {run / 'lot.csv'}")
+    print(f"lot: {len(rows)} dies, {len(done)} trimmed, {len(rows) - len(done)} not; {run / 'lot.csv'}")
     return 0
 
 

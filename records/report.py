@@ -101,6 +101,7 @@ def lot_section(run, status):
         return lines + [f"The lot did not run (records/lot.py exited {status}; its log is build/records_lot.log).", ""]
     rows = read_csv(run / "lot.csv")
     trimmed = [row for row in rows if row["status"] == "trimmed"]
+    # refused by the procedure, or a model run that failed
     refused = [row for row in rows if row["status"] != "trimmed"]
     gains = [float(row["gain_v_per_fc"]) for row in trimmed]
     peakings = [float(row["peaking_us"]) for row in trimmed]
@@ -116,8 +117,8 @@ def lot_section(run, status):
         "and 3.3 V, the production procedure (nona/trim.py) gives the codes, and the model at those codes "
         "gives the trimmed die, at the same condition.",
         "",
-        f"{len(trimmed)} dies were trimmed and {len(refused)} refused. The codes span pt {pts[0]} to {pts[-1]} "
-        f"and gain {gain_codes[0]} to {gain_codes[-1]}." if trimmed else f"No die was trimmed, and {len(refused)} were refused.",
+        f"{len(trimmed)} dies were trimmed and {len(refused)} were not. The codes span pt {pts[0]} to {pts[-1]} "
+        f"and gain {gain_codes[0]} to {gain_codes[-1]}." if trimmed else f"No die was trimmed, and {len(refused)} were not.",
         "",
     ]
     if trimmed:

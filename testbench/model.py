@@ -627,7 +627,15 @@ def parameters(corner, header, codes):
 
 # the model's own runs
 
-def model_deck(parameters, charge_e, corner, kind="scintillator"):
+# integration settings, tried in turn
+# The in node sits near vdd, so the reltol of its voltage, through the model's 1 S virtual
+# ground, becomes a current into Cf. At default reltol a few runs start with a kick of up to
+# 170 mV that is still decaying at the event. The tighter reltol removes it, but stops the
+# tester's step with timestep too small at some codes, so it is the second attempt.
+INTEGRATION = ("method=gear", "method=gear reltol=1e-4")
+
+
+def model_deck(parameters, charge_e, corner, kind="scintillator", integration=INTEGRATION[0]):
     return f"""* NONA model, pt {parameters.pt}, gain {parameters.gain}, {charge_e:g} e-, {kind}
 .include {ROOT / 'benches' / 'fixture.spice'}
 .temp {corner.temp:g}
@@ -641,9 +649,8 @@ Xdetector in vdd detector
 Cload out 0 10p
 Nchannel in out vref vdd 0 channel
 .model channel nona {parameters.instance()}
-* The trapezoidal rule rang up without bound at one code of the slow corner before any pulse,
-* and a tighter reltol stopped the tester's step with timestep too small at others.
-.options method=gear
+* The trapezoidal rule rang up without bound at one code of the slow corner before any pulse.
+.options {integration}
 
 .control
 pre_osdi {MODEL}
@@ -659,10 +666,30 @@ wrdata model_{kind}_{charge_e:g}.data v(out)
 
 
 def model_pulse(parameters, charge_e, corner, folder=None, kind="scintillator"):
-    """Time and output of the model on a charge_e pulse, at the corner's supply and temperature."""
+    """Time and output of the model on a charge_e pulse, at the corner's supply and temperature.
+
+    A run that fails or whose output still moves before the event is taken again with the next
+    integration settings.
+    """
     if not MODEL.exists():
         raise spice.SimulationError(f"{MODEL} is not built (make model)")
     folder = folder or corner.folder
     name = f"model_pt{parameters.pt}_gain{parameters.gain}_{kind}_{charge_e:g}"
-    spice.run(model_deck(parameters, charge_e, corner, kind), folder, name)
-    return spice.read_table(folder / f"model_{kind}_{charge_e:g}.data")
+    faults = []
+    for attempt, integration in enumerate(INTEGRATION):
+        run_name = name if attempt == 0 else f"{name}_attempt{attempt + 1}"
+        try:
+            spice.run(model_deck(parameters, charge_e, corner, kind, integration), folder, run_name)
+            time, voltage = spice.read_table(folder / f"model_{kind}_{charge_e:g}.data")
+        except spice.SimulationError as error:
+            faults.append(f"{integration}: {error}")
+            continue
+        early = voltage[(time >= spice.EVENT_TIME - 2e-6) & (time < spice.EVENT_TIME - 1e-6)]
+        late = voltage[(time >= spice.EVENT_TIME - 1e-6) & (time < spice.EVENT_TIME)]
+        if len(early) < 5 or len(late) < 5:
+            raise spice.SimulationError(f"{run_name}: too few points before the event")
+        drift = late.mean() - early.mean()
+        if abs(drift) <= spice.BASELINE_DRIFT:
+            return time, voltage
+        faults.append(f"{integration}: the output moves {drift * 1e3:.2f} mV in the microsecond before the event")
+    raise spice.SimulationError(f"{name}: no model run settled ({'; '.join(faults)})")

@@ -56,7 +56,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations that `.ci/run` made on a fresh clone at commit 205f4db with an empty HOME. It ended SIGNOFF OPEN for both, and the whole CI run took 1222 s on 8 cores. The Verilog-A model came later and is not in this run. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations that `.ci/run` made on a fresh clone at commit 68544ac with an empty HOME. It ended SIGNOFF OPEN for both. That run shared the machine with `make records`, so its time is not the CI figure. The fresh-clone CI run of the commit that added this table, on an idle machine, took CI_SECONDS s on 8 cores and gave the same table. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
@@ -66,7 +66,7 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | enc_stretch | at most 200 e- rms | 181.6 e- rms | tt | met (stretch) | extracted core |
 | peaking | 0.94 to 1.06 us | 0.968 to 1.042 us | all, -40 to 85 C | met | extracted core |
 | gain | 0.097 to 0.103 V/fC | 0.0985 to 0.0994 V/fC | all, -40 to 85 C | met | extracted core |
-| gain_mismatch | 0.097 to 0.103 V/fC | 0.0989 to 0.1008 V/fC | tt, six samples | met | extracted core |
+| gain_mismatch | 0.097 to 0.103 V/fC | 0.0991 to 0.1008 V/fC | tt, six samples | met | extracted core |
 | gain_untrimmed | 0.085 to 0.115 V/fC | 0.0907 to 0.1074 V/fC | all three | met (stretch) | extracted core |
 | selftest_charge | 1700 to 2300 e- | 1916 to 2304 e-, over at slow_cold | all three | missed (stretch, listed) | extracted core |
 | linearity | at most 1% of full scale | 0.016 to 0.021% | all three | met | extracted core |
@@ -75,7 +75,8 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | reset_pm | at least 55 deg | 76.4 deg worst | fast_hot, 85 C | met | extracted core |
 | startup | at most 20 us | no figure, the bench stops with timestep too small during the ramp | -40 C | unmet, pending | extracted core |
 | supply_current | at most 0.6 mA | 0.514 mA | tt | met | extracted core |
-| model_agreement | at most 3% | see Model below | all three | not in this run | model against extracted core |
+| model_agreement | at most 3% | 0.09 to 0.59% | all three | met | model against extracted core |
+| model_function_typical (ours) | 27.2 to 33.2 mV | 29.52 mV | tt | met | model |
 | reset_decay_31pa (ours) | 8 to 12 us | 8.97 to 10.77 us | all three | met | extracted core |
 | reset_decay_1na (ours) | 8 to 12 us | 8.41 to 10.22 us | all three | met | extracted core |
 | reset_offset (ours) | -20 to 20 mV | -6.34 to 4.34 mV | slow_cold, -40 C, six samples | met | extracted core |
@@ -96,15 +97,19 @@ Magic writes every finger as a device of its own, which made the pulse bench at 
 
 `model/nona.va` is a Verilog-A model of the channel at one pair of codes, compiled by OpenVAF. The csa integrates the input current on its feedback capacitance and rises with one time constant. Its reset is a tanh-limited transconductance of which a share follows the csa output at once and the rest through a lag of about 3 us (the pair's mirror), and a slow integrator carries the detector leakage. The buffer drives the shaper's input through its output resistance. The shaper's input string is Cs and Rs in four sections with the rppd's substrate capacitance at their middles, its feedback is Rf parallel Cf2, and its amplifier is a transconductance set by the loop gain at 1/(Rs Cs). The follower adds its gain, its time constant and the baseline.
 
-`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset conductance and the compensation, and the csa's buffer into the shaper. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the reset's lag and its input range. An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The first figures come from `signoff sim` on the work tree just before the model's first commit (extracted core), and the runs at tt and slow_cold gave the same figures again at commit 975bff8.
+`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset conductance and the compensation, and the csa's buffer into the shaper. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the reset's lag and its input range. An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The figures below come from the model bench in the fresh-clone CI run of 68544ac, with the extracted csa core in the channel. The model runs use the gear method, since the trapezoidal rule rang up at one code of the slow corner in the records (`doc/failures/model.md`).
 
 | corner | codes | model | channel | difference | model at the centre codes |
 | --- | --- | --- | --- | --- | --- |
-| tt | pt 7, gain 9 | 29.442 mV | 29.468 mV | -0.09% | 29.521 mV |
-| slow_cold | pt 2, gain 14 | 29.561 mV | 29.391 mV | +0.58% | 27.769 mV |
-| fast_hot | pt 13, gain 4 | 29.210 mV | 29.250 mV | -0.14% | 31.149 mV |
+| tt | pt 7, gain 9 | 29.442 mV | 29.468 mV | -0.09% | 29.524 mV |
+| slow_cold | pt 2, gain 14 | 29.563 mV | 29.391 mV | +0.59% | 27.769 mV |
+| fast_hot | pt 13, gain 4 | 29.210 mV | 29.250 mV | -0.14% | 31.145 mV |
 
-The model has no test pin, so the self-test charge is not modelled. `doc/failures/model.md` records what the first fits missed.
+The model has no test pin, so the self-test charge is not modelled. `doc/failures/model.md` records what the first fits missed. The planted fault gain_bits_reversed, which swaps the shaper's gain bits, moves the model's centre peak under the 27.2 mV of model_function_typical, and signoff counts it caught in the same run.
+
+## Records
+
+RECORDS_TEXT
 
 ## Trim
 

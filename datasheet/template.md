@@ -56,7 +56,7 @@ The codes are held at vss or vdd. The preamplifier and reset loops are shown sta
 
 ## Electrical characteristics
 
-The figures below come from the `signoff run` of `signoff/nona.toml` at commit {{commit}} (run folder `{{run}}`), which ended SIGNOFF {{verdict}}. Each row is simulated at the three corners below, and a row over temperature keeps the corner's process and supply and moves its temperature to -40, 27 and 85 C. Typical is tt at 27 C. Trim is applied at 27 C and 3.3 V at each process corner, as the tester does, and then held over supply and temperature. Noise comes from `.noise` and is an estimate.
+The figures below come from the `signoff run` of `signoff/nona.toml` at commit {{commit}}, {{made_by}}, which ended SIGNOFF {{verdict}}. Each row is simulated at the three corners below, and a row over temperature keeps the corner's process and supply and moves its temperature to -40, 27 and 85 C. Typical is tt at 27 C. Trim is applied at 27 C and 3.3 V at each process corner, as the tester does, and then held over supply and temperature. Noise comes from `.noise` and is an estimate.
 
 {{corners}}
 

@@ -56,7 +56,7 @@ The codes are held at vss or vdd. The preamplifier and reset loops are shown sta
 
 ## Electrical characteristics
 
-The figures below come from the `signoff run` of `signoff/nona.toml` at commit 39b7ed9 (run folder `/work/ci4/build/signoff/nona`), which ended SIGNOFF OPEN. Each row is simulated at the three corners below, and a row over temperature keeps the corner's process and supply and moves its temperature to -40, 27 and 85 C. Typical is tt at 27 C. Trim is applied at 27 C and 3.3 V at each process corner, as the tester does, and then held over supply and temperature. Noise comes from `.noise` and is an estimate.
+The figures below come from the `signoff run` of `signoff/nona.toml` at commit 68544ac, made by .ci/run on a fresh clone with an empty HOME, which ended SIGNOFF OPEN. Each row is simulated at the three corners below, and a row over temperature keeps the corner's process and supply and moves its temperature to -40, 27 and 85 C. Typical is tt at 27 C. Trim is applied at 27 C and 3.3 V at each process corner, as the tester does, and then held over supply and temperature. Noise comes from `.noise` and is an estimate.
 
 | corner | process | vdd | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The figures below come from the `signoff run` of `signoff/nona.toml` at commit 3
 | slow_cold | ss | 2.7 V | -40 C | wcs |
 | fast_hot | ff | 3.6 V | 85 C | bcs |
 
-The source column says what was simulated. "extracted core" is the csa core's extracted netlist (Magic's, with the parallel fingers merged) together with the schematics of csa_bias, shaper, follower and bias, which keep their estimated wire loads. signoff's own table labels these rows "schematic" because most of the channel is still schematic. "schematic" is schematics alone, and "model" is the Verilog-A model, whose rows appear here once its bench is in the run. Rows marked "ours" are the project's own, not the specification's, and "printed" figures are bench outputs that no row judges.
+The source column says what was simulated. "extracted core" is the csa core's extracted netlist (Magic's, with the parallel fingers merged) together with the schematics of csa_bias, shaper, follower and bias, which keep their estimated wire loads. signoff's own table labels these rows "schematic" because most of the channel is still schematic. "schematic" is schematics alone, and "model" is the Verilog-A model, with its parameters taken from block runs at the same corner in the model bench. Rows marked "ours" are the project's own, not the specification's, and "printed" figures are bench outputs that no row judges.
 
 | parameter | conditions | min | typ | max | unit | limit | status | source |
 |---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The source column says what was simulated. "extracted core" is the csa core's ex
 | ENC at the typical corner (stretch) | tt (3.3 V, 27 C) | 181.6 | 181.6 | 181.6 | e- rms | at most 200 | met (stretch) | extracted core, enc bench |
 | Peaking time after trim | all corners at -40, 27 and 85 C | 0.9679 | 1.015 | 1.042 | us | 0.94 to 1.06 | met | extracted core, trim bench |
 | Charge gain after trim | all corners at -40, 27 and 85 C | 0.09852 | 0.09926 | 0.09944 | V/fC | 0.097 to 0.103 | met | extracted core, trim bench |
-| Charge gain after trim, mismatch | tt (3.3 V, 27 C), six mismatch samples | 0.09890 |  | 0.1008 | V/fC | 0.097 to 0.103 | met | extracted core, trim bench |
+| Charge gain after trim, mismatch | tt (3.3 V, 27 C), six mismatch samples | 0.09912 |  | 0.1008 | V/fC | 0.097 to 0.103 | met | extracted core, trim bench |
 | Charge gain before trim (codes 8, 8) | all corners | 0.09070 | 0.09882 | 0.1074 | V/fC | 0.085 to 0.115 | met (stretch) | extracted core, trim bench |
 | Self-test charge, 2 mV step on test | all corners | 1916 | 2110 | 2304 | e- | 1700 to 2300 | missed (stretch) | extracted core, selftest bench |
 | Deviation from the best line, 0 to 8000 e- | all corners | 0.01619 | 0.01619 | 0.02150 | % of full scale | at most 1 | met | extracted core, linearity bench |
@@ -84,11 +84,12 @@ The source column says what was simulated. "extracted core" is the csa core's ex
 | Supply current | tt (3.3 V, 27 C) | 0.5141 | 0.5141 | 0.5141 | mA | at most 0.6 | met | extracted core, supply bench |
 | Output peak, 2000 e- BGO pulse, centre codes | tt (3.3 V, 27 C) | 29.43 | 29.43 | 29.43 | mV | 27.2 to 33.2 | met | extracted core, pulse bench |
 | Output peak, 2000 e- BGO pulse, centre codes | all corners | 27.53 | 29.43 | 31.16 | mV | 21.1 to 39.3 | met | extracted core, pulse bench |
-| Model against transistors, 2000 e- peak | all corners | no figure |  |  | % | at most 3 | not measured | model, model bench |
+| Model against transistors, 2000 e- peak | all corners | 0.08808 | 0.08808 | 0.5878 | % | at most 3 | met | model, against the extracted core, model bench |
 | Reset decay constant, 31 pA leakage (ours) | all corners | 8.969 | 10.11 | 10.77 | us | 8 to 12 | met | extracted core, csa bench |
 | Reset decay constant, 1 nA leakage (ours) | all corners | 8.408 | 9.505 | 10.22 | us | 8 to 12 | met | extracted core, csa bench |
 | csa output offset from vref, mismatch (ours) | slow_cold at -40 C, six mismatch samples | -6.338 |  | 4.335 | mV | -20 to 20 | met | extracted core, reset_offset bench |
 | Gain step from code 7 to 8 (ours) | all corners | 2.230 | 2.260 | 2.283 | % | 1.6 to 3.2 | met | schematic, shaper bench |
+| Model output peak, 2000 e- BGO pulse, centre codes (ours) | tt (3.3 V, 27 C) | 29.52 | 29.52 | 29.52 | mV | 27.2 to 33.2 | met | model, model bench |
 | White noise on vdd that adds 100 e- rms (ours) | all corners at -40, 27 and 85 C | 34.9 | 36.2 | 36.8 | nV/√Hz | | printed | extracted core, enc bench |
 | Output baseline, trimmed codes (ours) | all corners | 1.842 | 1.951 | 2.059 | V | | printed | extracted core, linearity bench |
 
@@ -98,7 +99,6 @@ Rows that this run does not meet, with the reasons that the pending list gives:
 |---|---|---|
 | Self-test charge, 2 mV step on test (selftest_charge) | missed (stretch) | the stretch row selftest_charge reads 2304.0 e- at slow_cold on the extracted core, 0.2% over its 2300 e-, because wcs cap_cmim makes Ctest 10% large against the tester's capacitor and the array adds 7.5 fF of wiring between in and test (4.7% of Ctest); the row is printed and gates nothing |
 | Start-up after a supply ramp (startup) | not measured | not met and not measured: with the extracted csa core the startup bench stops during the ramp at -40 C with timestep too small at in (8.7 us at tt, 27 us at fast_hot, 53 us at slow_cold), while on the schematic (signoff sim --schematic, tt) it runs the whole 400 us and the load branch is still off and the csa output 1.2 V from vref at its end (references 10 us, reset tail 106 us, bleed 320 us), because only the sub-nA reset and leakage loops pull the input node down; the power-up path that would meet the row is not built, and three power-up attempts are recorded in the start-up failure note |
-| Model against transistors, 2000 e- peak (model_agreement) | not measured | the Verilog-A model and its bench are not built yet |
 
 ### Trim at each corner
 
@@ -110,6 +110,8 @@ The trim bench trims each process corner as the tester does, at 27 C and 3.3 V w
 | slow_cold | 29.175 mV, 1.2177 us | 28.275 mV, 0.9916 us at pt 2 | pt 2, gain 14 | 0.919 to 1.52 us | 0.0741 to 0.105 V/fC |
 | fast_hot | 34.555 mV, 0.8548 us | 34.855 mV, 0.9979 us at pt 13 | pt 13, gain 4 | 0.641 to 1.05 us | 0.0882 to 0.125 V/fC |
 
+The full pt and gain code tables at each corner, the linearity over 42 charges from 50 to 8000 e- and a synthetic lot trimmed by the production procedure are longer than a sign-off run allows. They run on the Verilog-A model (`make records`) and are in [Records on the model](records.md), which names its own run.
+
 ## Curves
 
 The output pulse for 500, 2000 and 8000 e- of BGO charge at the trimmed codes, from the linearity bench at each corner's own supply and temperature. At tt the heights are 7.35, 29.5 and 118 mV. The three corners lie almost on top of each other, since each is trimmed to the same gain and peaking time.
@@ -120,13 +122,13 @@ ENC after trim over temperature at each corner, with the detector's leakage at e
 
 ![ENC over temperature](datasheet/enc.png)
 
-Gain and peaking time over each pt code and each gain code. The code table (`nona/code_table.csv`) was not given to this run of the generator, so the curves show only the trim bench's codes 0 and 15 at 27 C and each corner's supply.
+Gain and peaking time over each pt code and each gain code. The lines are the code table at tt (`nona/code_table.csv`), and the squares are the trim bench's codes 0 and 15 at 27 C and each corner's supply in this run.
 
 ![Gain and peaking over the pt code](datasheet/pt_code.png)
 
 ![Gain and peaking over the gain code](datasheet/gain_code.png)
 
-The drawn csa core, 169.9 by 97.6 um (16583 um²), from `make layout-png`.
+The drawn csa core, 16583 um², from `make layout-png`.
 
 ![csa core layout](csa_layout.png)
 

@@ -22,6 +22,10 @@ At tt and the centre codes the model gave 29.80 mV against 29.43 mV on the chann
 
 At slow_cold the 40000 e- pulse slews the csa output back at about 2.4 mV/us, and it did not return to half its depth within 25 us, so the bench stopped. The run now lasts 40 us after the large pulse and the range is fitted to the return from 90% to 60% of the depth.
 
+## Integration in the records
+
+The records (`make records`) run the model at every code of five corners. With the trapezoidal rule the run at pt 10 of slow_tester rang up to 2.8e9 V before any pulse, so the model runs moved to gear, as the channel's runs use. Gear with reltol 1e-4 then stopped the tester's step at pt 8, gain 1 of fast_hot with timestep too small at the model's charge node, so we took gear at its default tolerance. In the lot that followed, one die's second reading read 0.899 us where its pt should give 1.005 us and the procedure refused it. Its run started with a kick of 170 mV that was still decaying at the event. The in node sits near vdd, and through the model's 1 S virtual ground the tolerance on its voltage becomes a current into Cf. A scan of the 655 model runs of that record and of the CI run found four more that moved over 0.5 mV in the microsecond before the event, the largest 1.5 mV. Each model run now checks that its output is still before the event, as the channel's runs do, and takes the run again with reltol 1e-4 where it is not, which settled that die's run. The model bench's own runs in the CI run of 68544ac moved under 0.003 mV, so its figures stay as they were. The lasting fix is a virtual ground that carries the branch current itself, which we have not tried yet.
+
 ## Results
 
 Model bench (`signoff sim signoff/nona.toml model --corner CORNER`), work tree just before the first commit of the model, with the extracted csa core and the other blocks as schematics. The runs at tt and slow_cold gave the same figures again at commit 975bff8.
