@@ -26,7 +26,7 @@ make sim BENCH=pulse     # the channel's 2000 e- pulse at the typical corner
 make test                # the trim procedure's and the measurements' tests
 ```
 
-`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does. After a whole run, `make datasheet RUN=build/signoff/nona RUN_COMMIT=COMMIT` writes `doc/datasheet.md` and its curves from that run and the code table (it needs matplotlib, which CI doesn't install). `make crossings` runs the block benches at the specification's crossings and writes `doc/crossings.md`.
+`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does. After a whole run, `make datasheet RUN=build/signoff/nona RUN_COMMIT=COMMIT` writes `doc/datasheet.md` and its curves from that run and the code table (it needs matplotlib, which CI doesn't install). `make crossings` runs the block benches at the specification's crossings and writes `doc/crossings.md`. `make records` runs the long records on the model and writes `doc/records.md`, and `make code-table` regenerates the trim procedure's code table. CI runs none of these.
 
 ## What the project needs
 
@@ -56,7 +56,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations that `.ci/run` made on a fresh clone at commit 68544ac with an empty HOME. It ended SIGNOFF OPEN for both. That run shared the machine with `make records`, so its time is not the CI figure. The fresh-clone CI run of the commit that added this table, on an idle machine, took CI_SECONDS s on 8 cores and gave the same table. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures come from the `signoff run` of both configurations that `.ci/run` made on a fresh clone at commit 68544ac with an empty HOME. It ended SIGNOFF OPEN for both. That run shared the machine with a records run, so its 1803 s is not the CI time, and `.ci/run` prints the time of each run against the budget of 1500 s. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
@@ -109,7 +109,16 @@ The model has no test pin, so the self-test charge is not modelled. `doc/failure
 
 ## Records
 
-RECORDS_TEXT
+The records too long for CI run on the model. `make records` runs `signoff sim records/records.toml model_records` at tt, slow_cold, fast_hot and at the tester's condition (27 C, 3.3 V) of the slow and fast process corners. Each run trims on the transistors, takes the model's parameters from block runs at every pt and gain code, and runs the model's code tables and its linearity over 42 charges. `records/lot.py` then draws 100 dies over the process spread from those parameters and trims each with the production procedure on the model's readings. `records/report.py` writes `doc/records.md`, which says it is generated and names its run. The run of commit 1119dbf gave these figures, all from the model.
+
+| record | figure |
+| --- | --- |
+| linearity, 42 charges from 50 to 8000 e- at the trimmed codes | 0.009 to 0.029% of full scale over the five corners |
+| model's code table at tt against the transistors' | gain -0.49 to +0.19%, peaking -0.98 to -0.53% |
+| lot of 100 dies, gain after trim | 0.0983 to 0.1018 V/fC, standard deviation 0.0007, all 100 trimmed |
+| lot of 100 dies, peaking after trim | 0.984 to 1.026 us, standard deviation 0.011 us |
+
+The lot takes the parameters at other code pairs as the product of the pt and gain ratios, which differs from the block runs by up to 0.80% at the slow corner's trimmed pair.
 
 ## Trim
 
