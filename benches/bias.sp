@@ -5,26 +5,32 @@ vsup0 vdd0 0 pwl(0 0 10u {vdd})
 vsup8 vdd8 0 pwl(0 0 10u {vdd})
 vsup15 vdd15 0 pwl(0 0 10u {vdd})
 
+* hold is low, as the csa leaves it near its operating point, so each copy's power-up interval
+* ends on its timers. The power-up outputs drive nothing.
+
 * pt = 0
 rpt0_0 pt0_0 0 1k
 rpt1_0 pt1_0 0 1k
 rpt2_0 pt2_0 0 1k
 rpt3_0 pt3_0 0 1k
-xdut0 csa0 shaper0 follower0 reset0 pt0_0 pt1_0 pt2_0 pt3_0 vdd0 0 bias
+xdut0 csa0 shaper0 follower0 reset0 replica0 powerup_current0 slow0 0
++ early0 boost0 powerup0 pt0_0 pt1_0 pt2_0 pt3_0 vdd0 0 bias
 
 * pt = 8
 rpt0_8 pt0_8 0 1k
 rpt1_8 pt1_8 0 1k
 rpt2_8 pt2_8 0 1k
 rpt3_8 pt3_8 vdd8 1k
-xdut8 csa8 shaper8 follower8 reset8 pt0_8 pt1_8 pt2_8 pt3_8 vdd8 0 bias
+xdut8 csa8 shaper8 follower8 reset8 replica8 powerup_current8 slow8 0
++ early8 boost8 powerup8 pt0_8 pt1_8 pt2_8 pt3_8 vdd8 0 bias
 
 * pt = 15
 rpt0_15 pt0_15 vdd15 1k
 rpt1_15 pt1_15 vdd15 1k
 rpt2_15 pt2_15 vdd15 1k
 rpt3_15 pt3_15 vdd15 1k
-xdut15 csa15 shaper15 follower15 reset15 pt0_15 pt1_15 pt2_15 pt3_15 vdd15 0 bias
+xdut15 csa15 shaper15 follower15 reset15 replica15 powerup_current15 slow15 0
++ early15 boost15 powerup15 pt0_15 pt1_15 pt2_15 pt3_15 vdd15 0 bias
 
 * loads, block diodes with current sense
 .subckt load ref in

@@ -1,6 +1,6 @@
 NONA csa: reset decay, output level and step response
 
-.param leak=200p tail=35n in0=2.7 in0fine=0 amp0=1.2 hold0=0.45
+.param leak=200p tail=350n in0=2.7 in0fine=0 amp0=1.2 hold0=0.45
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -18,8 +18,10 @@ Rcharge charge chargeside 50
 Ccharge chargeside in 1p
 Vtest test 0 0
 
-Xcsa_bias ibias vbleed vload vcascode vbuffer vdd 0 csa_bias
-Xcsa in test amp amp amp buf vref vbleed vload vcascode vbuffer ireset vdd 0 csa
+* the channel after its power-up: phases low, ipowerup cleared, nothing on ireplica and islow
+Xcsa_bias ibias vbleed vload vcascode vbuffer 0 0 vdd 0 csa_bias
+Xcsa in test amp amp amp buf vref vbleed vload vcascode vbuffer ireset ireplica 0 islow hold
++ 0 0 0 vdd 0 csa
 
 * shaper input stand-in
 Cshaper buf shaper 31p
@@ -27,7 +29,7 @@ Rshaper shaper shaperref 36k
 Vshaper shaperref 0 1.2
 
 * The pA reset loops defeat a direct operating point, so a dc sweep walks the
-* tail down from 35 nA and the transient starts from its last point.
+* tail down from 350 nA and the transient starts from its last point.
 .ic v(in)={in0+in0fine} v(amp)={amp0} v(xcsa.vcomp)={hold0}
 
 .control
@@ -40,9 +42,9 @@ let index = 0
 while index < 3
   let leakvalue = leakages[index]
   alterparam leak = $&leakvalue
-  alterparam tail = 35n
+  alterparam tail = 350n
   reset
-  dc ireset 35n 0.35n -0.35n
+  dc ireset 350n 3.5n -3.5n
   let last = length(v(in)) - 1
   let inlast = v(in)[last]
   let amplast = v(amp)[last]
@@ -56,7 +58,7 @@ while index < 3
   alterparam in0fine = $&infine
   alterparam amp0 = $&amplast
   alterparam hold0 = $&holdlast
-  alterparam tail = 0.35n
+  alterparam tail = 3.5n
   reset
   save v(amp) v(in) v(buf) i(vdd) v(xcsa.vcomp)
   tran 2n 160u

@@ -1,6 +1,6 @@
 NONA csa: preamplifier and reset loop margins, Tian probes
 
-.param leak=200p tail=35n cdet=10p in0={vdd-0.59} amp0=1.2 hold0=0.47
+.param leak=200p tail=350n cdet=10p in0={vdd-0.59} amp0=1.2 hold0=0.47
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -13,8 +13,10 @@ Cdet in vdd {cdet}
 Ileak vdd in dc {leak}
 Vtest test 0 0
 
-Xcsa_bias ibias vbleed vload vcascode vbuffer vdd 0 csa_bias
-Xcsa in test amp fb sense buf vref vbleed vload vcascode vbuffer ireset vdd 0 csa
+* the channel after its power-up: phases low, ipowerup cleared, nothing on ireplica and islow
+Xcsa_bias ibias vbleed vload vcascode vbuffer 0 0 vdd 0 csa_bias
+Xcsa in test amp fb sense buf vref vbleed vload vcascode vbuffer ireset ireplica 0 islow hold
++ 0 0 0 vdd 0 csa
 
 * preamplifier loop break, amp to fb
 Vpreamp fb amp dc 0 ac 0
@@ -29,7 +31,7 @@ Rshaper shaper shaperref 36k
 Vshaper shaperref 0 1.2
 
 * The pA reset loops defeat a direct operating point, so a dc sweep walks the
-* tail down from 35 nA and its last point seeds the small-signal runs.
+* tail down from 350 nA and its last point seeds the small-signal runs.
 .nodeset v(in)={in0} v(amp)={amp0} v(xcsa.vcomp)={hold0}
 
 .control
@@ -55,9 +57,9 @@ while index < 5
   let lvalue = leaks[index]
   alterparam cdet = $&cvalue
   alterparam leak = $&lvalue
-  alterparam tail = 35n
+  alterparam tail = 350n
   reset
-  dc ireset 35n 0.35n -0.35n
+  dc ireset 350n 3.5n -3.5n
   let last = length(v(in)) - 1
   let inlast = v(in)[last]
   let amplast = v(amp)[last]
@@ -65,7 +67,7 @@ while index < 5
   alterparam in0 = $&inlast
   alterparam amp0 = $&amplast
   alterparam hold0 = $&holdlast
-  alterparam tail = 0.35n
+  alterparam tail = 3.5n
   reset
   if index < 2
     alter vpreamp acmag = 1

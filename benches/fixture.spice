@@ -59,3 +59,24 @@ Vgate gate 0 PWL(0 1 1n 0)
 Baid vref in I={gm}*{edge}*(ln(1 + exp((v(amp) - v(vref) - {window})/{edge}))
 + - ln(1 + exp((v(vref) - v(amp) - {window})/{edge})))*v(gate)
 .ends operating_point_aid
+
+* power-up aid
+* With the power-up path free, Newton's iteration wanders between the interval's states and fails
+* at -40 C. This holds the power-up path's logic nets and its two currents at the levels where
+* the channel's own gates hold them at its operating point, so it carries pA there and leaves
+* that point the transistors' alone. It drops out 1 ns into a transient, like the operating-point
+* aid. far_low, near, high_low and running are nets inside the csa.
+.subckt power_up_aid hold early boost powerup ireplica ipowerup far_low near high_low running vdd
++ g=1m
+Vgate gate 0 PWL(0 1 1n 0)
+Bhold hold 0 I={g}*v(hold)*v(gate)
+Bearly early 0 I={g}*v(early)*v(gate)
+Bboost boost 0 I={g}*v(boost)*v(gate)
+Bpowerup powerup 0 I={g}*v(powerup)*v(gate)
+Breplica ireplica 0 I={g}*v(ireplica)*v(gate)
+Bcurrent ipowerup 0 I={g}*v(ipowerup)*v(gate)
+Bfar far_low 0 I={g}*v(far_low)*v(gate)
+Bnear vdd near I={g}*(v(vdd) - v(near))*v(gate)
+Bhigh vdd high_low I={g}*(v(vdd) - v(high_low))*v(gate)
+Brunning vdd running I={g}*(v(vdd) - v(running))*v(gate)
+.ends power_up_aid

@@ -32,6 +32,28 @@ xp out in vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn out in vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bias_inverter
 
+* power-up phase timer
+* A share of the PTAT current charges the capacitor, which hold keeps at zero. The skewed
+* inverter reads the ramp against about one NMOS threshold, so the phases keep their ratios over
+* the supply, and nothing flows once the ramp has reached vdd.
+.subckt bias_timer active ptat hold vdd vss size=20u length=32u
+xsource ramp ptat vdd vdd sg13_hv_pmos w=1u l={length}
+xcapacitor ramp vss cap_cmim w={size} l={size}
+xclear ramp hold vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsense running ramp vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload running ramp vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinverter1 running done vdd vss bias_inverter
+xinverter2 done active vdd vss bias_inverter
+.ends bias_timer
+
+* two-input NAND
+.subckt bias_nand a b out vdd vss
+xn1 out a middle vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn2 middle b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp1 out a vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 out b vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends bias_nand
+
 * one 5 uA output, two PTAT units and three CTAT units
 .subckt bias_output out ptat ctat vdd
 xp1 out ptat vdd vdd bias_punit
@@ -41,7 +63,8 @@ xc2 out ctat vdd vdd bias_punit
 xc3 out ctat vdd vdd bias_punit
 .ends bias_output
 
-.subckt bias ibias_csa ibias_shaper ibias_follower ireset pt0 pt1 pt2 pt3 vdd vss
+.subckt bias ibias_csa ibias_shaper ibias_follower ireset ireplica ipowerup islow hold early boost
++ powerup pt0 pt1 pt2 pt3 vdd vss
 
 * beta multiplier core, K = 8
 xtop1 diode ptat vdd vdd bias_punit
@@ -216,10 +239,67 @@ xbit3n tail pt3_low vdd bias_rswitch
 xbit3o tail pt3_low vdd bias_rswitch
 xbit3p tail pt3_low vdd bias_rswitch
 
-* reset tail output, four units in series for a quarter
-xtail_out1 tail_s1 tail vdd vdd bias_runit
-xtail_out2 tail_s2 tail tail_s1 vdd bias_runit
-xtail_out3 tail_s3 tail tail_s2 vdd bias_runit
-xtail_out4 ireset tail tail_s3 vdd bias_runit
+* reset tail output, two and a half units
+* Ten times the tail's current, so the csa's tail diode recovers quickly; the csa scales it down.
+xtail_out1a tail_s1 tail vdd vdd bias_runit
+xtail_out1b ireset tail tail_s1 vdd bias_runit
+xtail_out2a tail_s2 tail vdd vdd bias_runit
+xtail_out2b ireset tail tail_s2 vdd bias_runit
+xtail_out3a tail_s3 tail vdd vdd bias_runit
+xtail_out3b ireset tail tail_s3 vdd bias_runit
+xtail_out4a tail_s4 tail vdd vdd bias_runit
+xtail_out4b ireset tail tail_s4 vdd bias_runit
+xtail_out5a tail_s5 tail vdd vdd bias_runit
+xtail_out5b ireset tail tail_s5 vdd bias_runit
+
+* power-up interval
+* The csa holds the phases at their start while its output is far from vref or its input
+* transistor is off. Each ends on its own timer once the csa lets go: early at about a sixth of
+* the interval, boost at three quarters.
+xtimer_early early ptat hold vdd vss bias_timer size=6u
+xearly_inverter early early_low vdd vss bias_inverter
+xearly_delay early_low early_delayed vdd vss bias_inverter
+xtimer_boost boost ptat hold vdd vss bias_timer size=13.3u
+xtimer_powerup powerup ptat hold vdd vss bias_timer size=15.3u
+xpowerup_inverter powerup powerup_low vdd vss bias_inverter
+xpowerup_delay powerup_low powerup_delayed vdd vss bias_inverter
+
+* reset tail kick early in the interval
+* The csa's tail diode starts from 0 V with a few nA on about 0.2 pF, which alone would take
+* over 20 us, so twenty more units charge it and let go after the early phase.
+* Switched at their gates, like the replica's units below.
+xkick_pass kick_gate early_low tail vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkick_off kick_gate early_delayed vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkick_units ireset kick_gate vdd vdd sg13_hv_pmos w=20u l=2u ng=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* slow-loop boost window, about 100 us from the end of the interval
+xtimer_window window_timer ptat powerup vdd vss bias_timer size=33.4u length=160u
+xwindow_gate window_timer powerup_low window_low vdd vss bias_nand
+
+* replica current, 84 units of the tail's, during the interval
+* This is 400 times the standing current into the input. By the csa's device ratios it would be
+* 39 units, but the standing source's mirror runs above its ratio, and 63 units left vcomp 8 mV
+* low at -40 C on the extracted core, so we set it from the startup runs. The units are switched at their gates. Switched at the drain,
+* their drains jumped 2 V at the hand-over, and the overlap capacitance lifted the tail's gate
+* by 8 mV and took the reset current 25% down for 2 us.
+* The gate's pull-up follows the pass switch by one inverter, since the two on together for a
+* few ns lifted the tail's gate by 25 mV.
+xreplica_pass replica_gate powerup_low tail vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreplica_off replica_gate powerup_delayed vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreplica_units ireplica replica_gate vdd vdd sg13_hv_pmos w=84u l=2u ng=12 as=28.56p ad=28.56p ps=168.68u pd=168.68u
+
+* power-up current, about 200 nA from the PTAT mirror, during the interval and the window
+* The pin is cleared to vss otherwise, so the csa's diode on it does not decay slowly.
+xquiet_gate powerup_low window_low quiet_low vdd vss bias_nand
+xquiet_inverter quiet_low quiet vdd vss bias_inverter
+xpowerup_source powerup_drain ptat vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpowerup_switch ipowerup quiet powerup_drain vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpowerup_clear ipowerup quiet vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* slow-loop boost, 4 units, during the window
+* The csa passes it to its slow loop only while its output sits more than about 80 mV under
+* vref, which at 85 C is the leakage that the replica's preset leaves to the slow loop.
+xslow_units slow_drain tail vdd vdd sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xslow_switch islow window_low slow_drain vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias

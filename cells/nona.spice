@@ -7,13 +7,15 @@
 + amp feedback sense shaped shaper_feedback
 
 * bias
-Xbias ibias_csa ibias_shaper ibias_follower ireset pt0 pt1 pt2 pt3 vdd vss bias
+Xbias ibias_csa ibias_shaper ibias_follower ireset ireplica ipowerup islow hold early boost powerup
++ pt0 pt1 pt2 pt3 vdd vss bias
 
 * preamplifier bias and gate filters
-Xcsa_bias ibias_csa vbleed vload vcascode vbuffer vdd vss csa_bias
+Xcsa_bias ibias_csa vbleed vload vcascode vbuffer early powerup vdd vss csa_bias
 
 * preamplifier core with reset and buffer
-Xcsa in test amp feedback sense buf vref vbleed vload vcascode vbuffer ireset vdd vss csa
+Xcsa in test amp feedback sense buf vref vbleed vload vcascode vbuffer ireset ireplica ipowerup
++ islow hold early boost powerup vdd vss csa
 
 * shaper with trim networks
 Xshaper buf shaped shaper_feedback vref ibias_shaper pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3
@@ -29,6 +31,13 @@ Xwire_bias1 ibias_csa vss cparasitic c=30f
 Xwire_bias2 ibias_shaper vss cparasitic c=30f
 Xwire_bias3 ibias_follower vss cparasitic c=30f
 Xwire_reset ireset vss cparasitic c=30f
+Xwire_replica ireplica vss cparasitic c=30f
+Xwire_powerup ipowerup vss cparasitic c=30f
+Xwire_slow islow vss cparasitic c=30f
+Xwire_hold hold vss cparasitic c=30f
+Xwire_early early vss cparasitic c=40f
+Xwire_boost boost vss cparasitic c=30f
+Xwire_interval powerup vss cparasitic c=40f
 
 .ends channel
 

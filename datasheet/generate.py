@@ -40,6 +40,12 @@ PARAMETERS = {
     "shaper_pm": "Shaper phase margin",
     "reset_pm": "Reset loop phase margin",
     "startup": "Start-up after a supply ramp",
+    "startup_slow_ramp": "Start-up after a 1 ms supply ramp",
+    "startup_mismatch": "Start-up after a supply ramp, mismatch",
+    "startup_hot": "csa output within 30 mV after a ramp at 85 C",
+    "startup_hot_pulldown": "Pull-down firings after a ramp at 85 C",
+    "reset_boosted_margin": "Reset loop phase margin, power-up boost held on",
+    "overload_recovery": "Recovery from 800000 e-",
     "model_agreement": "Model against transistors, 2000 e- peak",
     "model_function_typical": "Model output peak, 2000 e- BGO pulse, centre codes",
     "reset_decay_31pa": "Reset decay constant, 31 pA leakage",
@@ -563,6 +569,59 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
 SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[+-]?\d+)?)(meg|[fpnumkg])?(?!\w)", re.IGNORECASE)
 
 
+def columns(path, count):
+    """Time and count signals from a wrdata file written with wr_singlescale."""
+    try:
+        data = numpy.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"no waveform in {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != count + 1 or data.shape[0] < 10:
+        raise DatasheetError(f"the waveform in {path} has not {count} signals and enough points")
+    if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) < 0):
+        raise DatasheetError(f"the waveform in {path} is garbled")
+    return data.T
+
+
+def plot_startup(run, path, footer):
+    folder = run / "spec" / "startup" / "slow_cold_temp_-40.0"
+    time, supply, output, bleed = columns(folder / "startup.data", 3)
+    found = re.search(r"^\.param ramp=(\S+)", read_text(folder / "run.sp"), re.MULTILINE)
+    if not found:
+        raise DatasheetError(f"{folder / 'run.sp'} sets no ramp")
+    ramp = spice_value(found.group(1), {})
+    figure, (volts, share) = start_figure(rows=2)
+    time = (time - ramp) * 1e6
+    volts.plot(time, supply, color="0.4", label="vdd")
+    volts.plot(time, output, color="tab:blue", label="csa output")
+    volts.set_ylabel("V")
+    volts.legend(loc="lower right", frameon=False)
+    volts.set_title("Start-up at slow_cold and -40 C, 10 us supply ramp")
+    share.plot(time, bleed * 100, color="tab:orange")
+    share.axhspan(98, 102, color="0.85")
+    share.set_ylim(0, 120)
+    share.set_ylabel("bleed current (% of final)")
+    share.set_xlabel("time after the end of the ramp (us)")
+    save_figure(figure, path, footer)
+
+
+def plot_overload(run, path, footer):
+    figure, axes = start_figure()
+    for corner in CORNERS:
+        folder = run / "spec" / "overload" / corner
+        for number, colour, label in ((1, "tab:blue", "with the pull-down"), (2, "tab:red", "pull-down held off")):
+            time, output = columns(folder / f"overload_{number}.data", 1)
+            axes.plot((time - 5e-6) * 1e6, output * 1e3, STYLES[corner], color=colour,
+                      label=label if corner == "tt" else None)
+    for corner in CORNERS:
+        axes.plot([], [], STYLES[corner], color="0.3", label=corner)
+    axes.set_xscale("symlog", linthresh=10)
+    axes.set_xlabel("time after the charge (us)")
+    axes.set_ylabel("csa output from its baseline (mV)")
+    axes.set_title("Recovery from 800000 e-, a hundred times full scale")
+    axes.legend(ncol=2, loc="lower right", frameon=False)
+    save_figure(figure, path, footer)
+
+
 def spice_value(text, parameters):
     """A SPICE value or {expression} of the subcircuit's parameters, in SI units."""
     expression = SPICE_NUMBER.sub(
@@ -693,6 +752,8 @@ def main(arguments=None):
     table_note = "code table and " if code_table else ""
     plot_codes(code_table, ranges, "pt", options.figures / "pt_code.png", footer + f", {table_note}trim bench")
     plot_codes(code_table, ranges, "gain", options.figures / "gain_code.png", footer + f", {table_note}trim bench")
+    plot_startup(run, options.figures / "startup.png", footer + ", startup bench")
+    plot_overload(run, options.figures / "overload.png", footer + ", overload bench")
 
     figures_folder = options.figures.resolve().relative_to(options.out.resolve().parent)
     heights = {corner: {charge: found[corner][charge][2] * 1e3 for charge in PULSE_CHARGES} for corner in CORNERS}

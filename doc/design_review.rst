@@ -111,10 +111,11 @@ Second review
 Third review
 ------------
 
-The revised plan added a power-up interval to the bias block. One reviewer worked its cases by
-hand from the first-cut netlists and found the five below. The power-up path is built after the
-model and the datasheet, so none of these fixes is in the cells yet, each case stands as not
-built, and the power-up path is on the pending list.
+The revised plan added a power-up interval to the bias block, and one reviewer worked its cases by
+hand from the first-cut netlists. The power-up path is now built, in the bias block (the interval's
+timers, the kick, the replica and slow-boost currents), in csa_bias (the filter bypasses and the
+bleed follower) and in the csa (the state detectors, the pull-down, the tail and slow-loop boosts,
+the sdiode pull-down and the vcomp replica). The start-up failure note records how it got there.
 
 .. list-table::
    :header-rows: 1
@@ -123,47 +124,102 @@ built, and the power-up path is on the pending list.
    * - Case
      - Failing case
      - Severity
-     - Fix
+     - Fix built
      - Covering run
    * - R7
      - A reset tail boosted to 2 uA makes the pair a 67 kOhm resistor across Cf. The reset loop
        becomes a double integrator with 5 to 9 degrees of margin over 2 to 20 pF and
        limit-cycles.
      - high
-     - A separate pull-down on ``in`` acts only while ``in`` sits above its operating point and
-       turns off before the loop is linear. The pair's boost stays near 20 nA.
-     - Not built yet. ``loop`` bench with the boost held on, at 2, 10 and 20 pF at slow_cold
-       and fast_hot, and ``startup`` bench showing ``in`` settle without ringing.
+     - A pull-down on ``in`` of 2 uA that flows only while the input transistor is off (its drain
+       ``n1`` low), and 0.3 uA faded out by a PMOS pair as the csa output rises. The pair's tail
+       boost is about 10 nA. 20 nA made the output dip by 30 mV when it ended.
+     - ``loop`` bench, reset loop held in the boost phase (our row reset_boosted_margin); the
+       ``startup`` bench counts the pull-down's firings.
    * - R8
      - With the reset pair and the slow loop both boosted, the compensation current settles to
-       the difference of the two pairs' offsets (about 45 nA of either sign), not to the leakage,
-       and needs milliseconds to recover.
+       the difference of the two pairs' offsets, not to the leakage.
      - high
-     - The pair returns to its normal tail a few microseconds before the interval ends, so the
-       compensation settles against it. Only a small switched part of the hold capacitor may
-       run fast.
-     - Not built yet. ``startup`` bench with six mismatch samples at -40 and 85 C.
+     - The slow loop is never boosted during the interval. vcomp is preset from a replica
+       instead (R12, R14), and the slow loop's boost comes only after the hand-over, in a window
+       of about 100 us, and only while the output sits low (R16).
+     - ``startup`` bench with six mismatch samples at slow_cold and -40 C (our row
+       startup_mismatch). Mismatch at 85 C is not run.
    * - R9
      - The bleed reference node has about 207 kOhm, so a bypassed filter resistor still leaves
-       6 us on its 30 pF. The bleed ends the interval 80 uA short and the csa output sits on a
-       rail for about 0.4 ms.
+       6 us on its 30 pF.
      - high
-     - The filter charges from a copy of the reference at ten times the current and a tenth of
-       the degeneration, then finishes on the true reference, with the gate within 10 mV at
-       release.
-     - Not built yet. ``startup`` bench prints each gate's distance from its final value at
-       release, at every corner.
+     - A follower of the reference (40 uA tail, 80u/2u mirror) charges the bleed filter early
+       in the interval, and the bypass across the filter resistor finishes it on the true
+       reference.
+     - ``startup`` bench prints each gate's distance from its final value at the hand-over
+       (handover_vbleed_mv and the others).
    * - R10
-     - On a 1 ms ramp at slow_cold the interval ends with a quarter of the ramp left. Keeping
-       ``in`` with vdd then needs 0.57 nA through Cf and Ctest, more than the 0.35 nA pair, so
-       the csa output rails for 140 to 250 us after the ramp.
+     - On a 1 ms ramp at slow_cold the interval ends while vdd still rises.
      - high
-     - The timer is held in reset while vdd rises faster than about 0.3 V/ms.
-     - Not built yet. ``startup`` bench's own case on a 1 ms ramp at slow_cold.
+     - The interval is held by the csa's state (R13), not by the supply's slope.
+     - ``startup_slow_ramp`` bench (our row startup_slow_ramp).
    * - R11
-     - The reset tail's diode node (about 40 fF at 0.3 nA) recovers with 3.5 us at -40 C, so the
-       reset current settles 23 to 25 us after the ramp, past the 20 us of the start-up row.
+     - The reset tail's diode node recovers with 3.5 us at -40 C.
      - medium
-     - The diode runs at ten times its current and is scaled down at the tail device, its node
-       is released early in the interval, and the timer is budgeted at slow_cold.
-     - Not built yet. ``startup`` bench prints the reset tail's settling at slow_cold.
+     - The bias block sends ten times the old reference, the csa's diode is ten times wider, and
+       twenty more tail units kick the node early in the interval. The kick and the replica's
+       units are switched at their gates, since a drain switch lifted the tail's gate at the
+       hand-over.
+     - ``startup`` bench prints settle_reset_us at every corner.
+
+Fourth review
+-------------
+
+A second reviewer read the built cells and worked the power-up path by hand. R12 came first, and
+the five after it on the way to the start-up row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix built
+     - Covering run
+   * - R12
+     - vcomp starts at 0 V after a ramp, so the csa output sits outside its window for
+       milliseconds.
+     - high
+     - vcomp is connected during the interval to a diode-connected replica of the compensation
+       transistor, and lifted from 0 V early in the interval.
+     - ``startup`` bench prints handover_vcomp_mv and settle_amp_us at every corner.
+   * - R13
+     - A supply-slope hold would release the interval about 90 us after a fast ramp.
+     - high
+     - No slope detector. hold is high while the csa output is more than about 0.2 V under or
+       0.15 V over vref, or the input transistor is off.
+     - ``startup`` and ``startup_slow_ramp`` benches print interval_start_us.
+   * - R14
+     - A replica at the standing current can't set vcomp in time.
+     - high
+     - The replica is 400 times the compensation's W/L in fingers as narrow as it, fed 84 units
+       of the tail's current. In wide fingers it set vcomp 28 mV low.
+     - ``startup`` bench, handover_vcomp_mv, nominal and in six mismatch samples.
+   * - R15
+     - A 10 mV hand-back on the load gate leaves the load 4% off for 30 us.
+     - high
+     - The load gate is bypassed onto its own reference node for the whole interval, the bleed
+       gate after its follower.
+     - ``startup`` bench, handover_vload_mv and handover_vbleed_mv.
+   * - R16
+     - At 85 C the normal pair can't carry the leakage left to it after the hand-over, and the
+       pull-down would fire again and again.
+     - high
+     - A window of about 100 us after the interval feeds 4 tail units to the slow loop while a
+       detector sees the output some 3 nkT/q under vref, and adds about 3 nA to the reset tail
+       meanwhile.
+     - ``startup_hot`` bench at fast_hot and 85 C over 3 ms (our rows startup_hot and
+       startup_hot_pulldown). The run at tt and 27 C is not made.
+   * - R17
+     - sdiode starts at vdd and takes about 40 us to come down.
+     - high
+     - About 5 nA pull it down early in the interval, and its diode now runs at four times the
+       slow-loop tail's current in 1 um fingers, so it settles before the hand-over.
+     - ``startup`` bench, handover_sdiode_mv.

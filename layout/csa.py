@@ -3,7 +3,7 @@
 
 We keep `in` on the input transistor's gate bus, one Metal3 spine and the array's TopMetal1,
 with amp, fb, sense and buf behind vdd or vss, because each fF between in and the output side
-adds 2% to Cf.
+adds 2% to Cf. The power-up path's rows under row C reach in only at the pull-down's drain.
 """
 
 import os
@@ -32,14 +32,14 @@ SIZES = {
     "XMboost": ("n", 10, 1, 1),
     "XMboostload": ("p", 1.5, 2, 1),
     "XMload": ("n", 30, 1, 3),
-    "XMrdiode": ("n", 1.28, 4, 1),
+    "XMrdiode": ("n", 13, 4, 13),
     "XMrtail": ("n", 1, 4, 1),
     "XMrsink": ("n", 2, 2, 1),
     "XMrsense": ("n", 2, 2, 1),
     "XMrdiodep": ("p", 1, 2, 1),
     "XMrreturn": ("p", 1, 2, 1),
-    "XMssink": ("n", 1, 4, 1),
-    "XMsdiode": ("p", 2, 4, 1),
+    "XMssink": ("n", 4, 4, 1),
+    "XMsdiode": ("p", 8, 4, 8),
     "XMstail": ("p", 0.5, 4, 1),
     "XMstanding": ("p", 1, 4, 1),
     "XMsref": ("p", 2, 4, 1),
@@ -49,6 +49,73 @@ SIZES = {
     "XMcomp": ("n", 0.5, 20, 1),
     "XMbuf": ("p", 100, 0.5, 10),
     "XMbufsrc": ("p", 32, 2, 4),
+    # the power-up path
+    "XMearlyinvn": ("n", 0.5, 0.5, 1),
+    "XMearlyinvp": ("p", 1, 0.5, 1),
+    "XMpowerupinvn": ("n", 0.5, 0.5, 1),
+    "XMpowerupinvp": ("p", 1, 0.5, 1),
+    "XMpowerup": ("n", 5, 1, 1),
+    "XMpbiasweak": ("n", 0.5, 4, 1),
+    "XMpbiasstrong": ("n", 0.5, 1, 1),
+    "XMpbias": ("p", 2, 4, 1),
+    "XMlevellow": ("n", 0.5, 40, 1),
+    "XMlevellowweak": ("n", 1, 4, 1),
+    "XMlevellowstrong": ("n", 1, 1, 1),
+    "XMlowsense": ("n", 10, 0.5, 1),
+    "XMlowload": ("p", 1, 4, 1),
+    "XMlowinvn": ("n", 0.5, 0.5, 1),
+    "XMlowinvp": ("p", 1, 0.5, 1),
+    "XMpullswitch": ("p", 1, 0.5, 1),
+    "XMpullfast": ("p", 1.6, 2, 1),
+    "XMpullgate": ("p", 1, 0.5, 1),
+    "XMpulltail": ("p", 0.5, 4, 1),
+    "XMpullsense": ("p", 1, 2, 1),
+    "XMpullref": ("p", 1, 2, 1),
+    "XMpulldiode": ("n", 4, 4, 1),
+    "XMpullclear": ("n", 0.5, 0.5, 1),
+    "XMpulldown": ("n", 4, 4, 1),
+    "XMlevel": ("n", 4, 1, 1),
+    "XMlevelweak": ("n", 1, 4, 1),
+    "XMlevelstrong": ("n", 1, 1, 1),
+    "XMhighsense": ("n", 0.5, 20, 1),
+    "XMhighload": ("p", 1, 4, 1),
+    "XMleveldip": ("n", 4, 1, 1),
+    "XMleveldipweak": ("n", 1, 4, 1),
+    "XMleveldipstrong": ("n", 1, 1, 1),
+    "XMdipsense": ("n", 30, 1, 3),
+    "XMdipload": ("p", 1, 4, 1),
+    "XMdipinvn": ("n", 0.5, 0.5, 1),
+    "XMdipinvp": ("p", 1, 0.5, 1),
+    "XMdipbufn": ("n", 0.5, 0.5, 1),
+    "XMdipbufp": ("p", 1, 0.5, 1),
+    "XMslowboost": ("p", 1, 0.5, 1),
+    "XMdiptail": ("n", 0.5, 6, 1),
+    "XMdipswitch": ("n", 1, 0.5, 1),
+    "XMstopsense": ("p", 1, 20, 1),
+    "XMstopweak": ("n", 1, 4, 1),
+    "XMstopswitch": ("p", 1, 0.5, 1),
+    "XMstopstrong": ("p", 10, 10, 1),
+    "XMstopsink": ("n", 1, 1, 1),
+    "XMstopinvn": ("n", 0.5, 0.5, 1),
+    "XMstopinvp": ("p", 1, 0.5, 1),
+    "XMholdn1": ("n", 1, 0.5, 1),
+    "XMholdn2": ("n", 1, 0.5, 1),
+    "XMholdn3": ("n", 1, 0.5, 1),
+    "XMholdp1": ("p", 1, 0.5, 1),
+    "XMholdp2": ("p", 1, 0.5, 1),
+    "XMholdp3": ("p", 1, 0.5, 1),
+    "XMboostinvn": ("n", 0.5, 0.5, 1),
+    "XMboostinvp": ("p", 1, 0.5, 1),
+    "XMboostpass": ("n", 0.5, 0.5, 1),
+    "XMboostclear": ("n", 0.5, 0.5, 1),
+    "XMboosttail": ("n", 0.5, 2, 1),
+    "XMsdiodepass": ("n", 0.5, 0.5, 1),
+    "XMsdiodeclear": ("n", 0.5, 0.5, 1),
+    "XMsdiodepull": ("n", 0.5, 4, 1),
+    "XMreplica": ("n", 40, 4, 80),
+    "XMreplicacharge": ("p", 0.5, 10, 1),
+    "XMreplicaconnect": ("n", 0.5, 1, 1),
+    "XMreplicadummy": ("n", 0.5, 0.5, 1),
 }
 MATCHED = {"XMrsink", "XMrsense", "XMrdiodep", "XMrreturn", "XMsref", "XMssense"}
 RESISTORS = {"XRbleed": (4, 51), "XRload": (2, 38.2)}  # w, l
@@ -133,6 +200,20 @@ def um(value):
     return f"{value:g}u"
 
 
+_geometry = {}
+
+
+def geometry(kind, w, l, ng):
+    """A transistor's PCell, its strips' x, its fingers' (left, right) and its active's right edge, placed at 0."""
+    key = (kind, w, l, ng)
+    if key not in _geometry:
+        cell = pcell("pmosHV" if kind == "p" else "nmosHV", w=um(w), l=um(l), ng=str(ng))
+        _geometry[key] = (cell, sorted(box.center().x for box in shapes_of(cell, "m1")),
+                          sorted((box.left, box.right) for box in shapes_of(cell, "poly")),
+                          max(box.right for box in shapes_of(cell, "activ")))
+    return _geometry[key]
+
+
 # Rows of transistors
 
 TAP_M1 = 0.42  # half height of a horizontal tap row's Metal1
@@ -154,6 +235,7 @@ class Row:
         self.gates = {net: k for k, nets in enumerate(gates) for net in nets}
         self.count = len(tracks)
         self.ytop = rail_y - 1.1 - (self.count - 1) * PITCH - 0.45
+        self.depth = 0.0  # the gate tracks stay at least this far under ytop
         self.devices, self.spans = {}, {}
 
     def track_y(self, net):
@@ -164,7 +246,7 @@ class Row:
 
     @property
     def ylow(self):
-        return min(device["y0"] for device in self.devices.values()) - 0.62
+        return min([device["y0"] for device in self.devices.values()] + [self.ytop - self.depth]) - 0.62
 
     @property
     def bottom(self):
@@ -174,20 +256,24 @@ class Row:
         span = self.spans.setdefault((kind, net), [x, x])
         span[0], span[1] = min(span[0], x), max(span[1], x)
 
-    def mos(self, name, x, nets, gate, kind=None, w=None, l=None, ng=None, diode=None):
-        """Place a transistor with its active's left edge at x. nets are the even and odd strips' nets."""
+    def mos(self, name, x, nets, gate, kind=None, w=None, l=None, ng=None, diode=None, drop=0):
+        """Place a transistor with its active's left edge at x. nets are the even and odd strips' nets.
+
+        drop is the finger whose gate falls to the gate's track.
+        """
         if kind is None:
             kind, w, l, ng = SIZES[name.split(".")[0]]
             if halved(name.split(".")[0]):
                 w /= 2
-        cell = pcell("pmosHV" if kind == "p" else "nmosHV", w=um(w), l=um(l), ng=str(ng))
+        cell, strips, fingers, right = geometry(kind, w, l, ng)
         width = w / ng
         y0 = self.ytop - width
         place(cell, x, y0)
-        strips = sorted((box.center().x + x for box in shapes_of(cell, "m1")))
-        fingers = sorted(((box.left + x, box.right + x) for box in shapes_of(cell, "poly")))
-        self.devices[name] = {"x": x, "y0": y0, "right": x + max(b.right for b in shapes_of(cell, "activ")),
-                              "strips": strips, "fingers": fingers, "kind": kind, "nets": nets, "gate": gate, "diode": diode}
+        strips = [strip + x for strip in strips]
+        fingers = [(left + x, finger_right + x) for left, finger_right in fingers]
+        self.devices[name] = {"x": x, "y0": y0, "right": x + right,
+                              "strips": strips, "fingers": fingers, "kind": kind, "nets": nets, "gate": gate, "diode": diode,
+                              "drop": drop}
         # gate bus: poly under the fingers, a contact on each, Metal1 over the contacts
         rect("poly", fingers[0][0], y0 - 0.62, fingers[-1][1], y0 - 0.18)
         centres = [(a + b) / 2 for a, b in fingers]
@@ -202,10 +288,10 @@ class Row:
             y0, strips, centres = d["y0"], d["strips"], [(a + b) / 2 for a, b in d["fingers"]]
             if d["gate"] == self.rail:  # a dummy: gate, source and drain on the rail
                 rect("m1", strips[0] - 0.08, y0 - 0.53, strips[-1] + 0.08, y0 + 0.1)
-            elif d["diode"] is not None:  # the diode's strip joins the gate bus
-                xd = strips[d["diode"]]
-                rect("m1", min(centres[0], xd) - 0.13, y0 - 0.53, max(centres[0], xd) + 0.08, y0 - 0.27)
-                rect("m1", xd - 0.08, y0 - 0.53, xd + 0.08, y0 + 0.1)
+            elif d["diode"] is not None:  # the diode's strips join the gate bus
+                for xd in strips[d["diode"]::2]:
+                    rect("m1", min(centres[0], xd) - 0.13, y0 - 0.53, max(centres[0], xd) + 0.08, y0 - 0.27)
+                    rect("m1", xd - 0.08, y0 - 0.53, xd + 0.08, y0 + 0.1)
             for i, x in enumerate(strips):
                 net = d["nets"][i % 2] if d["gate"] != self.rail else self.rail
                 if net is None:
@@ -219,13 +305,15 @@ class Row:
                     rect("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
                     self.reach("T", net, x)
             if d["gate"] in self.gates:
-                x, y = centres[0], self.gate_y(d["gate"])
+                x, y = centres[d["drop"]], self.gate_y(d["gate"])
                 rect("m1", x - 0.1, y, x + 0.1, y0 - 0.4)
                 rect("m1", x - 0.13, y - 0.145, x + 0.13, y + 0.145)
                 rect("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
                 self.reach("G", d["gate"], x)
 
     def y(self, kind, net):
+        if kind == "R":
+            return self.rail_y
         return self.track_y(net) if kind == "T" else self.gate_y(net)
 
     def draw_tracks(self):
@@ -252,10 +340,11 @@ VERTICALS = []
 
 
 def vertical(net, x, *ends, low=None, high=None):
-    """A Metal3 line at x joining the tracks given as (row, 'T' or 'G'); low and high stretch it."""
+    """A Metal3 line at x joining the tracks given as (row, 'T' or 'G') or rails (row, 'R'); low and high stretch it."""
     ys = []
     for row, kind in ends:
-        row.reach(kind, net, x)
+        if kind != "R":
+            row.reach(kind, net, x)
         ys.append(row.y(kind, net))
         via(x, ys[-1], "m2", "m3")
     ys += [y for y in (low, high) if y is not None]
@@ -312,6 +401,66 @@ def span(members, like):
     return (len(members) + 2) * width(like) + (len(members) + 1) * GAP  # a half has the same fingers
 
 
+def stacked(spans, kind):
+    """The nets of one kind on as few tracks as hold them 0.65 um apart, the earliest starting nearest the devices."""
+    tracks = []
+    for (k, net), (x1, x2) in sorted(spans.items(), key=lambda item: item[1]):
+        if k != kind:
+            continue
+        for track in tracks:
+            if all(x1 - 0.65 >= spans[k, other][1] or spans[k, other][0] >= x2 + 0.65 for other in track):
+                track.append(net)
+                break
+        else:
+            tracks.append([net])
+    return tracks
+
+
+class Plan:
+    """A row of devices from x = 4 at GAP, whose tracks are chosen once the places of its verticals are known."""
+
+    def __init__(self, name, rail):
+        self.name, self.rail, self.x = name, rail, 4.0
+        self.items, self.points, self.ties = [], {}, []
+
+    def at(self, x):
+        self.x = max(self.x, x)
+
+    def add(self, name, nets, gate, diode=None, size=None, space=GAP):
+        kind, w, l, ng = size or SIZES[name]
+        cell, strips, fingers, right = geometry(kind, w, l, ng)
+        self.items.append((name, self.x, nets, gate, (kind, w, l, ng), diode))
+        for i, strip in enumerate(strips):
+            if nets[i % 2] not in (None, self.rail):
+                self.points.setdefault(("T", nets[i % 2]), []).append(self.x + strip)
+        self.points.setdefault(("G", gate), []).append(self.x + sum(fingers[0]) / 2)
+        self.x += right + space
+
+    def tie(self, net):
+        """An ntap1 for a PMOS well inside an NMOS row, fed from the net's track."""
+        self.ties.append((self.x, net))
+        self.points.setdefault(("T", net), []).append(self.x + 0.5)
+        self.x += 1.0 + GAP
+
+    def row(self, rail_y, ends):
+        """The Row at rail_y, placed, with each (kind, net, x) of ends on its tracks."""
+        spans = {key: [min(xs), max(xs)] for key, xs in self.points.items()}
+        for kind, net, x in ends:
+            span = spans.setdefault((kind, net), [x, x])
+            span[0], span[1] = min(span[0], x), max(span[1], x)
+        row = Row(self.name, self.rail, rail_y, stacked(spans, "T") or [[]], stacked(spans, "G"))
+        for name, x, nets, gate, size, diode in self.items:
+            row.mos(name, x, nets, gate, *size, diode=diode)
+        for x, net in self.ties:
+            height = 2.0
+            place(pcell("ntap1", w="1u", l=um(height)), x, row.ytop - height)
+            y = row.track_y(net)
+            rect("m1", x + 0.3, row.ytop - 0.3, x + 0.7, y + 0.145)
+            rect("v1", x + 0.405, y - 0.095, x + 0.595, y + 0.095)
+            row.reach("T", net, x + 0.5)
+        return row
+
+
 # Row C from the left: the bleed sink, cascode, booster and load sink with the verticals of vcg
 # and n2 between them, then the reset part, whose verticals of vcomp, sense and vref pass just
 # left of the pair. Row A: the cascode, the verticals of n1 and vcg, the input transistor.
@@ -323,8 +472,9 @@ C_RESET = C_LEFT["XMload"] + width("XMload") + 3.76
 X_N1 = 4.0 + width("XMcasp") + 1.0
 X_VCG = X_N1 + 2.2
 XMIN_X = X_VCG + 1.0
-C_TAILS = ["XMssink", "XMrdiode", "XMrtail", "XMsmirror", "XMsout"]
-X_VCOMP = C_RESET + sum(width(name) + GAP for name in C_TAILS)
+C_TAILS = ["XMssink", "XMrtail", "XMsmirror", "XMsout"]
+C_SLOT = 4.68  # the reset diode's old place, left empty so that the rest of row C stays where it was
+X_VCOMP = C_RESET + C_SLOT + GAP + sum(width(name) + GAP for name in C_TAILS)
 X_SENSE, X_VREF = X_VCOMP + 1.0, X_VCOMP + 2.0
 C_PAIR = X_VCOMP + 3.3
 C_COMP = C_PAIR + span(RESET_PAIR, "XMrsink") + 1.5
@@ -341,9 +491,13 @@ A_MID = A.ylow - 0.45 - 0.15 - 0.45 - 0.5  # the tap row under row A is row B's 
 
 # Row B: the slow loop's PMOS left of the sense and vref verticals, the reset mirror right of them,
 # and after the mirror the place of one more small PMOS into in (the standing source)
+# XMsdiode's eight 1 um fingers keep the right edge of its old single finger and reach left, and
+# its gate drops from the rightmost one, so the sdiode gate track is no longer than before. The row
+# keeps the depth of the old 2 um finger, so that row C and everything under it stay where they were.
 B = Row("B", "vdd", A_MID, [["stail", "in"], ["smirror"], ["vcomp"]], [["vref", "rmirror"], ["sense"], ["sdiode"]])
+B.depth = 2.0
 x = X_SENSE - 1.0 - span(SLOW_PAIR, "XMsref") - 1.5 - width("XMstail") - GAP - width("XMsdiode")
-B.mos("XMsdiode", x, ("vdd", None), "sdiode", diode=1)
+B.mos("XMsdiode", x, ("vdd", None), "sdiode", diode=1, drop=-1)
 B.mos("XMstail", B.devices["XMsdiode"]["right"] + GAP, ("vdd", "stail"), "sdiode")
 group(B, B.devices["XMstail"]["right"] + 1.5, SLOW_PAIR, "XMsref")
 x = group(B, X_VREF + 1.6, MIRROR, "XMrdiodep")
@@ -359,10 +513,11 @@ C.mos("XMcasn", C_LEFT["XMcasn"], ("n2", "amp"), "vcg")
 C.mos("XMboost", C_LEFT["XMboost"], ("vss", "vcg"), "n2")
 C.mos("XMload", C_LEFT["XMload"], ("sload", "n2"), "vload")
 x = C_RESET
-for name, nets, gate, diode in [("XMssink", ("vss", "sdiode"), "ireset", None), ("XMrdiode", ("vss", None), "ireset", 1),
-                                ("XMrtail", ("vss", "rtail"), "ireset", None), ("XMsmirror", ("vss", "smirror"), "smirror", 1),
-                                ("XMsout", ("vss", "vcomp"), "smirror", None)]:
+for name, nets, gate, diode in [("XMssink", ("vss", "sdiode"), "ireset", None), ("XMrtail", ("vss", "rtail"), "ireset", None),
+                                ("XMsmirror", ("vss", "smirror"), "smirror", 1), ("XMsout", ("vss", "vcomp"), "smirror", None)]:
     x = C.mos(name, x, nets, gate, diode=diode)["right"] + GAP
+    if name == "XMssink":
+        x += C_SLOT + GAP
 group(C, C_PAIR, RESET_PAIR, "XMrsink")
 xmcomp = C.mos("XMcomp", C_COMP, ("in", "vss"), "vcomp")
 
@@ -396,6 +551,168 @@ bus_y = xmin["y0"] - 0.4
 rect("m1", sum(xmin["fingers"][-1]) / 2, bus_y - 0.13, X_SPINE + 0.2, bus_y + 0.13)
 via(X_SPINE, bus_y, "m1", "m3", 0.2)
 
+# Rows E to G and R1 to R3, between row C and row D: the power-up path, and row H under them
+# Of their wiring only XMpulldown's drain meets in, on a short track to the spine beside it, and
+# vbp_filtered, a filtered bias, passes once under the spine on Metal2 to the pull-down's PMOS.
+E_PLAN, F_PLAN, G_PLAN = Plan("E", "vss"), Plan("F", "vdd"), Plan("G", "vss")
+R_PLANS = [Plan(f"R{n}", "vss") for n in (1, 2, 3)]
+H_PLAN = Plan("H", "vss")
+
+# row E: the detectors' NMOS, the diodes and the pull-down
+# XMstopstrong is 10 um wide like the sense devices here, so it gets a well of its own in this row
+# rather than making row F as tall. XMrdiode's old place under XMssink and XMrtail stays empty, so
+# that the rest of the row stays where it was.
+E_SLOT = 17.82  # the width of its four 3.2 um fingers
+E_PLAN.tie("vdd")
+E_PLAN.add("XMstopstrong", ("stopsource", "stopped"), "n1", space=2.0)
+for name, nets, gate, diode in [
+        ("XMstopweak", ("stopped", "vss"), "ireset", None), ("XMstopsink", ("vss", "stopped"), "ipowerup", None),
+        ("XMpbiasweak", ("pbias", "vss"), "ireset", None), ("XMpbiasstrong", ("vss", "pbias"), "ipowerup", None),
+        ("XMlowsense", ("far_low", "levellow"), "amp", None), ("XMpowerup", ("vss", None), "ipowerup", 1),
+        ("XMlevel", ("vdd", "level"), "vref", None), ("XMlevelweak", ("level", "vss"), "ireset", None),
+        ("XMlevelstrong", ("vss", "level"), "ipowerup", None), ("XMrdiode", None, None, None),
+        ("XMhighsense", ("level", "high_low"), "amp", None),
+        ("XMdipsense", ("dip", "leveldip"), "amp", None), ("XMleveldip", ("leveldip", "vdd"), "vref", None),
+        ("XMleveldipweak", ("leveldip", "vss"), "ireset", None), ("XMleveldipstrong", ("vss", "leveldip"), "ipowerup", None)]:
+    if nets is None:
+        E_PLAN.at(E_PLAN.x + E_SLOT + GAP)
+        continue
+    E_PLAN.add(name, nets, gate, diode)
+E_PLAN.at(X_SPINE - 1.5 - width("XMpulldown") - width("XMpulldiode") - GAP)
+X_PULL = E_PLAN.x  # the new rows' own verticals stay left of here, clear of in's track
+E_PLAN.add("XMpulldiode", ("vss", "pulldiode"), "pulldiode", diode=1)
+E_PLAN.add("XMpulldown", ("vss", "in"), "pulldiode")
+
+# rows F and G in four groups that start at one x, each group's PMOS above its NMOS
+PAIRED = [
+    ([("XMstopswitch", ("vdd", "stopsource"), "powerup_low"), ("XMstopsense", ("vdd", "stopped"), "n1"),
+      ("XMlowload", ("vdd", "far_low"), "pbias"), ("XMpbias", ("vdd", None), "pbias", 1)],
+     [("XMlevellow", ("vdd", "levellow"), "vref"), ("XMlevellowstrong", ("levellow", "vss"), "ipowerup"),
+      ("XMlevellowweak", ("vss", "levellow"), "ireset")]),
+    ([("XMstopinvp", ("vdd", "running"), "stopped"), ("XMlowinvp", ("vdd", "near"), "far_low"),
+      ("XMholdp1", ("vdd", "hold"), "near"), ("XMholdp2", ("hold", "vdd"), "high_low"), ("XMholdp3", ("vdd", "hold"), "running")],
+     [("XMstopinvn", ("running", "vss"), "stopped"), ("XMlowinvn", ("near", "vss"), "far_low"),
+      ("XMholdn1", ("holdmid1", "hold"), "near"), ("XMholdn2", ("holdmid1", "holdmid2"), "high_low"),
+      ("XMholdn3", ("vss", "holdmid2"), "running")]),
+    ([("XMhighload", ("vdd", "high_low"), "pbias"), ("XMearlyinvp", ("vdd", "early_low"), "early"),
+      ("XMreplicacharge", ("vdd", "ireplica"), "early_low"), ("XMpowerupinvp", ("vdd", "powerup_low"), "powerup")],
+     [("XMearlyinvn", ("early_low", "vss"), "early"), ("XMsdiodepass", ("ipowerup", "sdiodegate"), "early"),
+      ("XMsdiodeclear", ("sdiodegate", "vss"), "early_low"), ("XMsdiodepull", ("sdiode", "vss"), "sdiodegate"),
+      ("XMpowerupinvn", ("powerup_low", "vss"), "powerup"), ("XMreplicaconnect", ("ireplica", "vcomp"), "powerup"),
+      ("XMreplicadummy", ("vcomp", "vcomp"), "powerup_low")]),
+    ([("XMdipload", ("vdd", "dip"), "pbias"), ("XMdipinvp", ("vdd", "dip_low"), "dip"),
+      ("XMdipbufp", ("vdd", "dip_on"), "dip_low"), ("XMslowboost", ("islow", "stail"), "dip_low"),
+      ("XMboostinvp", ("vdd", "boost_low"), "boost")],
+     [("XMdipinvn", ("dip_low", "vss"), "dip"), ("XMdipbufn", ("dip_on", "vss"), "dip_low"),
+      ("XMdipswitch", ("vss", "dipsource"), "dip_on"), ("XMdiptail", ("dipsource", "rtail"), "ipowerup"),
+      ("XMboostinvn", ("boost_low", "vss"), "boost"), ("XMboostpass", ("ipowerup", "boostgate"), "boost"),
+      ("XMboostclear", ("boostgate", "vss"), "boost_low"), ("XMboosttail", ("vss", "rtail"), "boostgate"),
+      ("XMpullclear", ("pulldiode", "vss"), "powerup_low")]),
+]
+for f_devices, g_devices in PAIRED:
+    F_PLAN.at(G_PLAN.x)
+    G_PLAN.at(F_PLAN.x)
+    for plan, devices in ((F_PLAN, f_devices), (G_PLAN, g_devices)):
+        for name, nets, gate, *diode in devices:
+            plan.add(name, nets, gate, *diode)
+F_PLAN.at(X_SPINE - 8.0 - sum(width(name) + GAP for name in ("XMpullref", "XMpullsense", "XMpullgate", "XMpullfast",
+                                                              "XMpullswitch", "XMpulltail")))
+for name, nets, gate in [("XMpullref", ("vss", "pulltail"), "ipowerup"), ("XMpullsense", ("pulltail", "pulldiode"), "amp"),
+                         ("XMpullgate", ("pulldiode", "pullfast"), "n1"), ("XMpullfast", ("pullfast", "pullsource"), "vbp_filtered"),
+                         ("XMpullswitch", ("pullsource", "vdd"), "powerup_low"),
+                         ("XMpulltail", ("pullsource", "pulltail"), "vbp_filtered")]:
+    F_PLAN.add(name, nets, gate)
+
+# rows R1 to R3: the replica in three parts, its fingers as narrow as XMcomp's
+for plan, fingers in zip(R_PLANS, (27, 27, 26)):
+    plan.add(f"XMreplica.{plan.name}", ("vss", None), "ireplica", diode=1, size=("n", fingers * 0.5, 4, fingers))
+
+# row H: the reset diode, whose thirteen 1 um fingers, as narrow as XMrtail's, fit no row above
+H_PLAN.add("XMrdiode", ("vss", None), "ireset", diode=1)
+PLANS = [E_PLAN, F_PLAN, G_PLAN] + R_PLANS + [H_PLAN]
+
+# The verticals of these rows: each joins a net's tracks in the rows it names, where it lengthens
+# them least, 0.6 um from the others. Nets from above come down where their tracks there allow.
+ENDS = {}  # (net, part): [(plan, kind)], 'R' for a rail
+for plan in PLANS:
+    for kind, net in plan.points:
+        ENDS.setdefault((net, 0), []).append((plan, kind))
+ENDS[("vref", 0)].remove((G_PLAN, "G"))
+ENDS[("vref", 1)] = [(E_PLAN, "G"), (G_PLAN, "G")]  # to the low detector's follower
+ENDS[("vdd", 0)].remove((G_PLAN, "T"))
+ENDS[("vdd", 0)].append((F_PLAN, "R"))
+ENDS[("vdd", 1)] = [(G_PLAN, "T"), (F_PLAN, "R")]  # the follower's drain, up to row F's rail
+ENDS[("vss", 0)].append((G_PLAN, "R"))  # XMpullref's drain, down to row G's rail
+X_VBP = bufsrc["right"]  # 17 um from the spine, which it crosses in row F; 6 um away it coupled 0.3 fF to in
+ABOVE = {"amp": ((X_AMP, X_AMP), []), "n1": ((X_N1, X_N1), [(C, "T")]), "vref": ((X_VREF, X_VREF), [(C, "G")]),
+         "vcomp": ((X_VCOMP, X_VCOMP), []), "in": ((X_SPINE, X_SPINE), []),
+         "vbp_filtered": ((X_VBP, X_VBP), [(A, "G")]), "vdd": ((xmin["x"], X_VCOMP - 1.4), []),
+         "sdiode": ((C.spans[("T", "sdiode")][0], C.spans[("T", "smirror")][0] - 0.65), [(C, "T")]),
+         "ireset": ((C.spans[("G", "ireset")][0], C.spans[("G", "smirror")][0] - 0.65), [(C, "G")]),
+         "stail": ((B.spans[("T", "stail")][0], C.devices["XMsmirror"]["right"]), [(B, "T")]),
+         "rtail": ((C.spans[("T", "rtail")][0], X_VCOMP - 1.4), [(C, "T")])}
+X_BAND = {}
+taken = [x for _, x, _, _ in VERTICALS] + [X_AMP, X_SBLEED, C.spans[("T", "sload")][0], X_VSS, X_VCOMP, X_SPINE]
+
+
+def points(plan, kind, net):
+    return plan.points.get((kind, net), [])
+
+
+def cost(net, ends, x):
+    """The track a vertical at x adds, but in the replica's rows, whose gate tracks carry nothing else."""
+    total = 0
+    for plan, kind in ends:
+        xs = points(plan, kind, net)
+        if xs and plan not in R_PLANS:
+            total += max(0, min(xs) - x) + max(0, x - max(xs))
+    return total
+
+
+def order(key):
+    """Nets from above first, then the shortest."""
+    net, part = key
+    xs = [x for plan, kind in ENDS[key] for x in points(plan, kind, net) if plan not in R_PLANS]
+    return (net not in ABOVE or part > 0, max(xs) - min(xs) if xs else 0)
+
+
+for key in sorted(ENDS, key=order):
+    net, part = key
+    if len(ENDS[key]) < 2 and not (net in ABOVE and part == 0):
+        continue
+    low, high = ABOVE[net][0] if net in ABOVE and part == 0 else (X_SBLEED + 0.6, X_PULL - 1.0)
+    if low == high:
+        X_BAND[key] = low
+        continue
+    candidates = [grid(low + 0.3 * n) for n in range(int((high - low) / 0.3) + 1)]
+    free = [x for x in candidates if all(abs(x - other) >= 0.6 for other in taken)]
+    X_BAND[key] = min(free, key=lambda x: (cost(net, ENDS[key], x), x))
+    taken.append(X_BAND[key])
+
+BAND = {}
+rail_y = C_LOW
+for plan in PLANS:
+    ends = [(kind, net, x) for (net, part), x in X_BAND.items() for p, kind in ENDS[(net, part)] if p is plan and kind != "R"]
+    BAND[plan.name] = row = plan.row(rail_y, ends)
+    row.wire()
+    rail_y = row.bottom - 0.95
+    if plan is F_PLAN:  # a ptap far enough from the well
+        rail_y = min(rail_y, min(d["y0"] for d in row.devices.values()) - 2.6)
+BAND_LOW = rail_y  # the tap row under these rows
+E, F, G, H = BAND["E"], BAND["F"], BAND["G"], BAND["H"]
+R_ROWS = [BAND[plan.name] for plan in R_PLANS]
+ROWS = {plan: BAND[plan.name] for plan in PLANS}
+
+for (net, part), x in X_BAND.items():
+    ends = [(ROWS[plan], kind) for plan, kind in ENDS[(net, part)]]
+    if net in ABOVE and part == 0:
+        ends += ABOVE[net][1]
+    vertical(net, x, *ends, high=A_MID if (net, part) == ("vdd", 0) else None)
+    for row, kind in ends:
+        if kind == "R":
+            via(x, row.rail_y, "m2", "m3")
+via(X_BAND[("vdd", 0)], A_MID, "m2", "m3")
+
 # the buffer's well tie, at buf, and its drain to vss
 tie_x = buf["right"] + 0.8
 place(pcell("ntap1", w="1u", l=um(round(A.ytop - buf["y0"], 3))), tie_x, buf["y0"])
@@ -420,20 +737,20 @@ def resistor(name, x, y):
     return pads[0], pads[-1]
 
 
-R1_Y = C_LOW - 0.5 - 1.5 - RESISTORS["XRbleed"][0]
+R1_Y = BAND_LOW - 0.5 - 1.5 - RESISTORS["XRbleed"][0]
 R2_Y = R1_Y - 2.0 - RESISTORS["XRload"][0]
 for name, x_end, y_row, net in (("XRbleed", X_SBLEED, R1_Y, "sbleed"), ("XRload", C.spans[("T", "sload")][0], R2_Y, "sload")):
     left, right = resistor(name, x_end - 0.33, y_row)
     via(left.center().x, left.center().y, "m1", "m3", 0.2)
     vertical(net, left.center().x, (C, "T"), low=left.center().y)
-    rect("m1", right.left, right.center().y, right.right, C_LOW)  # the other end to the vss tap row
+    rect("m1", right.left, right.center().y, right.right, BAND_LOW)  # the other end to the vss tap row
 
 # output and hold capacitors: top plates (TopMetal1) through a tab and TopVia1 to a Metal5 island,
 # bottom plates (Metal5) down to the vss rail
 CAP_Y = R2_Y - 0.61 - 1.5 - 3.6 - BIG_CAPS["XCcomp"] - 0.6
 P = 4.2  # the array's pitch
 ARRAY_X = X_SPINE - 4 * P - UNIT / 2
-ARRAY_Y = C_LOW - 0.5 - 1.5 - 4.6 - 0.6 - 4 * P - UNIT
+ARRAY_Y = BAND_LOW - 0.5 - 1.5 - 4.6 - 0.6 - 4 * P - UNIT
 OUT = 3.2  # how far the dummies' plates reach out of the array
 BOTTOM = min(CAP_Y - 0.6 - 2.0, ARRAY_Y - 0.6 - OUT - 1.5) - 1.0
 
@@ -544,7 +861,7 @@ via(X_BUF_VSS, BOTTOM, "m2", "m3")
 vertical("vss", X_VSS, high=C_LOW, low=BOTTOM)  # onto the hold capacitor's stack to the rail
 tap_row("ptap1", cap_left - 0.6, X_BUF_VSS + 0.6, BOTTOM, "vss")
 
-for row in (A, B, C):
+for row in (A, B, C, *BAND.values()):
     row.draw_tracks()
 
 # tap rows: vdd over and under row A (row B's rail), vss over and under row C
@@ -553,6 +870,13 @@ tap_row("ntap1", xmin["x"] - 0.5, X_VDD + 0.4, A_MID, "vdd")
 C_X1, C_X2 = 3.5, X_SPINE - 1.0
 tap_row("ptap1", C_X1, C_X2, C.rail_y, "vss")
 tap_row("ptap1", C_X1, C_X2, C_LOW, "vss")
+# and the rails of rows F, G, R1 to R3 and H, and the vss row under them
+tap_row("ntap1", C_X1, C_X2, F.rail_y, "vdd")
+for row in (G, *R_ROWS, H):
+    tap_row("ptap1", C_X1, C_X2, row.rail_y, "vss")
+    via(X_VSS, row.rail_y, "m2", "m3")
+tap_row("ptap1", C_X1, C_X2, BAND_LOW, "vss")
+via(X_VSS, BAND_LOW, "m2", "m3")
 
 # wells and thick oxide
 b_left, b_right = B.extent()
@@ -560,13 +884,24 @@ b_low = min(d["y0"] for d in B.devices.values())
 rect("nwell", 2.8, A_MID - 0.74, bufsrc["right"] + 1.0, A.rail_y + 0.74)
 rect("nwell", b_left - 1.2, b_low - 1.0, b_right + 1.2, A_MID)
 rect("nwell", buf["x"] - 0.8, buf["y0"] - 0.8, tie_x + 1.5, A.ytop + 0.8)
-for row in (A, B, C):
+rect("nwell", E_PLAN.ties[0][0] - 0.7, E.devices["XMstopstrong"]["y0"] - 0.8, E.devices["XMstopstrong"]["right"] + 0.8,
+     E.ytop + 0.8)  # the stop detector's PMOS in row E
+rect("tgo", E_PLAN.ties[0][0] - 0.8, E.ylow - 0.3, E.devices["XMstopstrong"]["right"], E.ytop + 0.8)  # and its tie
+f_left, f_right = F.extent()
+rect("nwell", min(C_X1, f_left - 1.2), min(d["y0"] for d in F.devices.values()) - 1.0, max(C_X2, f_right + 1.2),
+     F.rail_y + 0.74)
+for row in (A, B, C, *BAND.values()):
     left, right = row.extent()
-    rect("tgo", left - 0.8, row.ylow - 0.3, right + 0.8, row.ytop + 0.8)
+    rect("tgo", left - 0.8, row.ylow - 0.3, right + 0.8, min(row.ytop + 0.8, row.rail_y - 0.8))
 
 # port labels, one on the metal of each port's net
 def gate_drop(row, name):
     return sum(row.devices[name]["fingers"][0]) / 2
+
+
+def start(row, kind, net):
+    """The left end of a net's track in a row."""
+    return row.spans[(kind, net)][0], row.y(kind, net)
 
 
 PORTS = {
@@ -581,11 +916,35 @@ PORTS = {
     "vload": ("m2", gate_drop(C, "XMload"), C.gate_y("vload")),
     "vcp": ("m2", gate_drop(A, "XMcasp"), A.gate_y("vcp")),
     "vbp_filtered": ("m2", gate_drop(A, "XMbufsrc"), A.gate_y("vbp_filtered")),
-    "ireset": ("m2", gate_drop(C, "XMrdiode"), C.gate_y("ireset")),
+    "ireset": ("m2", gate_drop(C, "XMssink"), C.gate_y("ireset")),
+    "ireplica": ("m2", *start(F, "T", "ireplica")),
+    "ipowerup": ("m2", *start(E, "G", "ipowerup")),
+    "islow": ("m2", *start(F, "T", "islow")),
+    "hold": ("m2", *start(F, "T", "hold")),
+    "early": ("m2", *start(F, "G", "early")),
+    "boost": ("m2", *start(F, "G", "boost")),
+    "powerup": ("m2", *start(F, "G", "powerup")),
     "vdd": ("m2", 5.0, A.rail_y),
     "vss": ("m2", 5.0, BOTTOM),
 }
 for net, (layer, x, y) in PORTS.items():
+    label(layer, net, x, y)
+
+# inner nets that the benches probe, one label each
+PROBES = {
+    "n1": ("m2", X_N1, C.track_y("n1")),
+    "sbleed": ("m2", *start(C, "T", "sbleed")),
+    "sload": ("m2", *start(C, "T", "sload")),
+    "sdiode": ("m2", *start(C, "T", "sdiode")),
+    "vcomp": ("m2", *start(C, "T", "vcomp")),
+    "pulldiode": ("m2", *start(E, "G", "pulldiode")),
+    "far_low": ("m2", *start(F, "T", "far_low")),
+    "near": ("m2", *start(F, "T", "near")),
+    "high_low": ("m2", *start(F, "T", "high_low")),
+    "running": ("m2", *start(F, "T", "running")),
+    "dip": ("m2", *start(F, "T", "dip")),
+}
+for net, (layer, x, y) in PROBES.items():
     label(layer, net, x, y)
 
 

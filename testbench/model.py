@@ -112,6 +112,7 @@ Rtest test 0 50
 Cload out 0 10p
 Iprobe vdd in dc 0 ac 1
 Xaid in xdut.amp vref operating_point_aid gm={{aid_gm}}
+{spice.POWER_UP_AID}
 .param aid_gm=300n
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
@@ -158,13 +159,18 @@ Xdetector in vdd detector
 Rtest test 0 50
 Icharge vdd in pwl({wave})
 Xaid in amp vref operating_point_aid gm={{aid_gm}}
+Xpower_up_aid hold early boost powerup ireplica ipowerup xcsa.far_low xcsa.near xcsa.high_low
++ xcsa.running vdd power_up_aid
 .param aid_gm=300n
 
 * blocks as wired in the channel
-* The buffer's load does not reach the csa output, so the shaper is left out.
-Xbias ibias_csa ibias_shaper ibias_follower ireset pt0 pt1 pt2 pt3 vdd 0 bias
-Xcsa_bias ibias_csa vbleed vload vcascode vbuffer vdd 0 csa_bias
-Xcsa in test amp amp amp buf vref vbleed vload vcascode vbuffer ireset vdd 0 csa
+* The buffer's load does not reach the csa output, so the shaper is left out. The bias block is
+* here, so its own power-up logic holds the csa's power-up pins after the operating point.
+Xbias ibias_csa ibias_shaper ibias_follower ireset ireplica ipowerup islow hold early boost powerup
++ pt0 pt1 pt2 pt3 vdd 0 bias
+Xcsa_bias ibias_csa vbleed vload vcascode vbuffer early powerup vdd 0 csa_bias
+Xcsa in test amp amp amp buf vref vbleed vload vcascode vbuffer ireset ireplica ipowerup islow hold
++ early boost powerup vdd 0 csa
 Rshaper_reference ibias_shaper 0 100k
 Rfollower_reference ibias_follower 0 100k
 
@@ -218,10 +224,15 @@ Vbuf buf 0 dc {buf_level:.6g} ac 1
 
 * blocks as wired in the channel, the csa's references on bench loads
 * The drive at buf is stiff because the buffer's output resistance belongs to the model's
-* buffer, fitted from the csa run.
-Xbias ibias_csa ibias_shaper ibias_follower ireset pt0 pt1 pt2 pt3 vdd 0 bias
-Xcsa_bias ibias_csa vbleed vload vcascode vbuffer vdd 0 csa_bias
+* buffer, fitted from the csa run. hold is the csa's, which lets go at its operating point.
+Xbias ibias_csa ibias_shaper ibias_follower ireset ireplica ipowerup islow hold early boost powerup
++ pt0 pt1 pt2 pt3 vdd 0 bias
+Xcsa_bias ibias_csa vbleed vload vcascode vbuffer early powerup vdd 0 csa_bias
 Rreset ireset 0 100meg
+Rreplica ireplica 0 100meg
+Rpowerup ipowerup 0 100meg
+Rslow islow 0 100meg
+Vhold hold 0 0
 Xshaper buf shaped shaped vref ibias_shaper pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 shaper
 Xfollower shaped out ibias_follower vdd 0 follower
 Xwire_shaped shaped 0 cparasitic c=20f

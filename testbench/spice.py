@@ -55,6 +55,11 @@ class Corner:
         return text
 
 
+# the power-up aid on the channel's power-up nets, beside the operating-point aid
+POWER_UP_AID = """Xpower_up_aid xdut.xchannel.hold xdut.xchannel.early xdut.xchannel.boost xdut.xchannel.powerup
++ xdut.xchannel.ireplica xdut.xchannel.ipowerup xdut.xchannel.xcsa.far_low xdut.xchannel.xcsa.near
++ xdut.xchannel.xcsa.high_low xdut.xchannel.xcsa.running vdd power_up_aid"""
+
 OPERATING_POINT = f"""* operating point
 set amp_node = xdut.amp
 set bleed_node = xdut.xchannel.vbleed
@@ -80,6 +85,7 @@ Rtest test 0 50
 Cload out 0 10p
 {stimulus}
 Xaid in xdut.amp vref operating_point_aid gm={{aid_gm}}
+{POWER_UP_AID}
 .param aid_gm=300n
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 

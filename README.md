@@ -89,9 +89,23 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Drawn core
 
-The csa core (`cells/csa.spice`) is drawn by `layout/csa.py` with the kit's PCells, and `signoff/csa.toml` checks it. It measures 169.9 by 97.6 um (16583 um²), the kit's DRC deck finds no error, and LVS matches. The input transistor is one 140-finger device beside `in`. The reset pair, its mirror and the slow loop's pair are interdigitated between dummies, and the 21 cap_cmim units of Cf and Ctest share one array inside a ring of dummy units.
+The csa core (`cells/csa.spice`) is drawn by `layout/csa.py` with the kit's PCells, and `signoff/csa.toml` checks it. It measures 169.9 by 151.2 um (25679 um²) with the power-up path, against 169.9 by 97.6 um before it, the kit's DRC deck finds no error, and LVS matches. The input transistor is one 140-finger device beside `in`. The power-up path's 66 small devices sit in their own rows between the transistor rows and the capacitors, and of them only the pull-down's drain touches `in`. The reset pair, its mirror and the slow loop's pair are interdigitated between dummies, and the 21 cap_cmim units of Cf and Ctest share one array inside a ring of dummy units.
 
-Magic writes every finger as a device of its own, which made the pulse bench at tt take 3 min 44 s against 30 s on the schematic, so `make layout` merges the parallel fingers into one device each (`layout/merge.py`). signoff checks that the merged netlist still matches the schematic and holds Magic's capacitance, 770 fF of wiring. The pulse bench at tt gives 29.43 mV on the extracted core against 29.78 mV on the schematic of this commit (`signoff sim --schematic`). The extraction finds 2.33 fF between `in` and `fb`, above our target of about 1 fF, all of it inside the capacitor array (see `doc/failures/layout.md`). It lowers the csa's step by about 1.8%, which the trim takes up. `doc/csa_layout.png` (`make layout-png`) shows the layout.
+Magic writes every finger as a device of its own, which made the pulse bench at tt take 3 min 44 s against 30 s on the schematic, so `make layout` merges the parallel fingers into one device each (`layout/merge.py`). signoff checks that the merged netlist still matches the schematic and holds Magic's capacitance, 1322 fF of wiring (770 fF before the power-up path). The pulse bench at tt gives 29.43 mV on the extracted core against 29.78 mV on the schematic of this commit (`signoff sim --schematic`). The extraction finds 2.33 fF between `in` and `fb`, above our target of about 1 fF, all of it inside the capacitor array (see `doc/failures/layout.md`). It lowers the csa's step by about 1.8%, which the trim takes up. `doc/csa_layout.png` (`make layout-png`) shows the layout.
+
+## Power-up
+
+After a supply ramp the detector carries `in` up with vdd, so the input transistor is off and only sub-nA currents could bring the channel back. The channel therefore has a power-up interval of about 6 to 8 us, timed in the bias block by PTAT currents into cap_cmim timers. The csa holds the interval at its start while its output is more than about 0.2 V under or 0.15 V over vref, or while the input transistor is off, so the same path also serves an overload. Once the interval ends, nothing of it draws current but a few nA (the startup bench prints it as powerup_idle_na).
+
+| phase | what runs | where |
+| --- | --- | --- |
+| held, and the whole interval | pull-down on `in`, 2 uA while `n1` is low and 0.3 uA faded by the csa output | csa |
+| early, about a sixth of the interval | bleed gate follower, twenty more reset tail units, sdiode pull-down, vcomp lifted from 0 V | csa_bias, bias, csa |
+| until three quarters | reset pair's tail 10 nA higher | csa |
+| whole interval | cascode, buffer and load gates bypassed onto their references, bleed gate after its follower, vcomp on a replica fed 84 tail units | csa_bias, csa, bias |
+| window of about 100 us after it | 4 tail units to the slow loop and about 3 nA more reset tail, only while the output sits low | bias, csa |
+
+The start-up failure note (`doc/failures/startup.md`) records how the path got here, and the design review's cases R7 to R17 name the runs that cover each part.
 
 ## Model
 
