@@ -56,7 +56,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures of the power-up rows (startup and the rows after it) come from the run folders of the fresh-clone `.ci/run` at commit 56e91b2 with an empty HOME, which was still running its overload and mismatch runs when we wrote this, so its verdict and CI time are not in yet; the mismatch and overload figures are from `signoff sim` runs before it, as marked. The other rows' figures come from the fresh-clone CI run at commit 68544ac, before the power-up path, and have not been read again from the new run. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures of the power-up rows (startup and the rows after it) come from the run folders of the fresh-clone `.ci/run` at commit 56e91b2 with an empty HOME, which was still running its overload and mismatch runs when we wrote this, so its verdict and CI time are not in yet; the overload figures are from `signoff sim` runs before it, as marked. The other rows' figures come from the fresh-clone CI run at commit 68544ac, before the power-up path, and have not been read again from the new run. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
@@ -74,8 +74,8 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | shaper_pm | at least 55 deg | 96.5 deg worst | fast_hot | met | extracted core |
 | reset_pm | at least 55 deg | 76.4 deg worst | fast_hot, 85 C | met | extracted core |
 | startup | at most 20 us | 11.6 us at tt, 15.8 us at fast_hot, 30.9 us at slow_cold (reset tail) | all, -40 C | unmet, pending | extracted core |
-| startup_slow_ramp (ours) | at most 20 us | no figure in the scratch runs, ngspice stops with timestep too small at `in` during the ramp | slow_cold, -40 C, 1 ms ramp | unmet, pending | extracted core |
-| startup_mismatch (ours) | at most 20 us | before the last two changes, samples settled at 18.3 to 35.5 us, one without a figure | slow_cold, -40 C, six samples | unmet, pending | extracted core |
+| startup_slow_ramp (ours) | at most 20 us | no figure, ngspice stops with timestep too small at `in` at 612 us during the ramp | slow_cold, -40 C, 1 ms ramp | unmet, pending | extracted core |
+| startup_mismatch (ours) | at most 20 us | 20.3 to 46.6 us over the six samples | slow_cold, -40 C, six samples | unmet, pending | extracted core |
 | startup_hot (ours) | at most 300 us | 43.5 us | fast_hot, 85 C | met | extracted core |
 | startup_hot_pulldown (ours) | at most 1 | 1 | fast_hot, 85 C | met | extracted core |
 | reset_boosted_margin (ours) | at least 45 deg | 46.6 deg worst (fast_hot, 20 pF), 71.0 deg best | all, 2 to 20 pF | met | extracted core |
