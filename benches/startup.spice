@@ -163,16 +163,10 @@ foreach name sdiode vcomp
 end
 
 * pull-down firings, rises of its mirror's gate through 0.45 V
-let pulldown_gate = v(xdut.xchannel.xcsa.pulldiode)
-let fires = 0
-let index = 1
-let length = length(pulldown_gate)
-while index < length
-  if pulldown_gate[index] > 0.45 and pulldown_gate[index - 1] <= 0.45
-    let fires = fires + 1
-  end
-  let index = index + 1
-end
+let firing = v(xdut.xchannel.xcsa.pulldiode) gt 0.45
+let samples = length(firing)
+let rises = (firing[1, samples - 1] - firing[0, samples - 2]) gt 0.5
+let fires = mean(rises)*length(rises)
 echo "pulldown_fires = $&fires"
 
 * each current within 2% of its operating-point value from some time on
