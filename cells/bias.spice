@@ -279,11 +279,11 @@ xwindow_gate window_timer powerup_low window_low vdd vss bias_nand
 * replica current, 84 units of the tail's, during the interval
 * This is 400 times the standing current into the input. By the csa's device ratios it would be
 * 39 units, but the standing source's mirror runs above its ratio, and 63 units left vcomp 8 mV
-* low at -40 C on the extracted core, so we set it from the startup runs. The units are switched at their gates. Switched at the drain,
-* their drains jumped 2 V at the hand-over, and the overlap capacitance lifted the tail's gate
-* by 8 mV and took the reset current 25% down for 2 us.
-* The gate's pull-up follows the pass switch by one inverter, since the two on together for a
-* few ns lifted the tail's gate by 25 mV.
+* low at -40 C on the extracted core, so we set it from the startup runs.
+* The units are switched at their gates. Switched at the drain, their drains jumped 2 V at the
+* hand-over, and the overlap capacitance lifted the tail's gate by 8 mV and took the reset
+* current 25% down for 2 us. The gate's pull-up follows the pass switch by one inverter, since
+* the two on together for a few ns lifted the tail's gate by 25 mV.
 xreplica_pass replica_gate powerup_low tail vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xreplica_off replica_gate powerup_delayed vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xreplica_units ireplica replica_gate vdd vdd sg13_hv_pmos w=84u l=2u ng=12 as=28.56p ad=28.56p ps=168.68u pd=168.68u
