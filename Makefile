@@ -7,7 +7,7 @@ PYTHON ?= python3
 # the Python that has the klayout module (the machine's $PYTHON_EXE)
 PYTHON_EXE ?= python3
 
-.PHONY: sim test signoff pending gds layout layout-png crossings datasheet model code-table records
+.PHONY: sim test signoff pending gds layout layout-png crossings datasheet model code-table code-ranges records
 
 # the csa core's extracted netlist, which every bench simulates
 LAYOUT = build/layout/csa_extracted.spice
@@ -43,12 +43,20 @@ layout: gds
 layout-png:
 	$(PYTHON_EXE) layout/plot.py
 
-# every configuration in signoff/, as CI runs it
+# both configurations in signoff/, as CI runs them
+# They run at once: the core's three runs take three more processes beside the channel's, which
+# would otherwise leave most cores idle for minutes. Each log is printed whole when both are done.
+CORES ?= $(shell nproc)
 signoff: $(LAYOUT) $(MODEL)
-	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@configs="$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | tr '\n' ' ')"; \
+	test "$$configs" = "signoff/csa.toml signoff/nona.toml " || \
+		{ echo "signoff/ holds other configurations than csa and nona: $$configs"; exit 1; }; \
+	signoff run signoff/csa.toml -j 3 > build/signoff_csa.log 2>&1 & core=$$!; \
+	signoff run signoff/nona.toml -j $(CORES) > build/signoff_nona.log 2>&1; channel=$$?; \
+	wait $$core; core=$$?; \
+	for name in csa nona; do echo "signoff run signoff/$$name.toml"; cat build/signoff_$$name.log; done; \
+	test $$core -eq 0 -a $$channel -eq 0
 
 pending:
 	@cat signoff/pending
@@ -58,7 +66,7 @@ CROSSINGS = ss_cold_bcs,ff_hot_low_wcs,tt_wcs,tt_bcs
 crossings: $(LAYOUT)
 	@mkdir -p build
 	git describe --always --dirty > build/crossings.commit
-	signoff sim crossings/crossings.toml csa shaper follower bias --corner $(CROSSINGS) -j 4 \
+	signoff sim crossings/crossings.toml csa_block shaper follower bias --corner $(CROSSINGS) -j 4 \
 		--out build/crossings > build/crossings.log 2>&1; echo $$? > build/crossings.status
 	$(PYTHON) crossings/report.py build/crossings $$(cat build/crossings.status) \
 		$$(cat build/crossings.commit) > doc/crossings.md
@@ -83,6 +91,12 @@ code-table: $(LAYOUT)
 	signoff sim records/records.toml code_table --corner tt --out build/records
 	$(PYTHON) records/code_table.py build/records/spec/code_table/tt/command.log \
 		"extracted csa core, other blocks schematic, at $$(cat build/code_table.commit)"
+
+# the ends of both code ranges at the tester's condition at each process corner, outside CI,
+# for the datasheet
+code-ranges: $(LAYOUT)
+	signoff sim records/records.toml code_ranges --corner tt,slow_tester,fast_tester -j 3 \
+		--out build/code_ranges
 
 # records on the Verilog-A model, outside CI: code tables and linearity at each corner, and a
 # synthetic lot trimmed by the production procedure, written to doc/records.md

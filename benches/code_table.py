@@ -1,4 +1,5 @@
-"""Gain and peaking of every pt code at gain 8 and every gain code at pt 8, at 27 C and 3.3 V."""
+"""Gain and peaking of every pt code at gain 8 and every gain code at pt 8, or of the codes
+given as arguments, at 27 C and 3.3 V."""
 
 import concurrent.futures
 import sys
@@ -22,20 +23,24 @@ def measure(corner, header, pt, gain):
     return amplitude / CHARGE_FC, peaking * 1e6
 
 
-def main():
+def main(arguments):
     corner = spice.Corner()
     header = corner.header_at(temp=27, vdd=3.3)
+    # the codes given on the command line, or all of them
+    chosen = sorted({int(code) for code in arguments} | {CENTRE}) if arguments else list(CODES)
+    if not set(chosen) <= set(CODES):
+        raise spice.SimulationError(f"codes run from 0 to 15, not {' '.join(arguments)}")
 
     # pt codes at gain 8, gain codes at pt 8
     # The centre codes are one run, shared by both halves of the table. The bench reads no
     # table of the trim procedure, since it makes that table.
-    codes = sorted({(code, CENTRE) for code in CODES} | {(CENTRE, code) for code in CODES})
+    codes = sorted({(code, CENTRE) for code in chosen} | {(CENTRE, code) for code in chosen})
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         runs = {pair: pool.submit(measure, corner, header, *pair) for pair in codes}
         results = {pair: run.result() for pair, run in runs.items()}
 
     for kind in ("pt", "gain"):
-        for code in CODES:
+        for code in chosen:
             pair = (code, CENTRE) if kind == "pt" else (CENTRE, code)
             gain, peaking = results[pair]
             spice.figure(f"gain_v_per_fc_{kind}{code}", gain, digits=6)
@@ -45,7 +50,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError) as error:
+        sys.exit(main(sys.argv[1:]))
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
         print(f"code table bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -23,19 +23,22 @@ Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
 .param aid_gm=300n
 
+* saved vectors, kept across the ladder's resets
+.save v(vref) v(xdut.amp) v(xdut.xchannel.vbleed) v(xdut.xchannel.ibias_csa)
+
 .control
 set num_threads=1
-* operating point
+* operating point, the transient's own
 set amp_node = xdut.amp
 set bleed_node = xdut.xchannel.vbleed
 set bias_node = xdut.xchannel.ibias_csa
+set ladder_transient
+alias ladder_analysis tran 50n 40u
 .include $ROOT/benches/operating_point.control
 
 * the aid gone, four reset decay constants
 * A current the loops cannot carry moves the output by at least 1 mV in 40 us on Cf, or
 * walks it to where the reset pair carries it, so a still output is a held one.
-save v(xdut.amp) v(vref)
-tran 50n 40u
 let early = -1e9
 let late = -1e9
 let reference = -1e9

@@ -44,6 +44,15 @@ Xpower_up_aid xdut.xchannel.hold xdut.xchannel.early xdut.xchannel.boost xdut.xc
 + xdut.xchannel.xcsa.high_low xdut.xchannel.xcsa.running vdd power_up_aid
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
+* nodes and currents of the operating point and the ramp, each as a signal proportional to it
+* A .save line outlasts reset, so the ladder's own operating point carries the currents and no
+* second one is solved for them. The power-up path's own current after start-up is read from
+* the bias block's switches and its reset tail output, which stay schematic devices when the
+* csa core is extracted.
+.save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
++ @n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids]
++ @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
+
 .control
 set num_threads=1
 * operating point
@@ -52,13 +61,7 @@ set bleed_node = xdut.xchannel.vbleed
 set bias_node = xdut.xchannel.ibias_csa
 .include $ROOT/benches/operating_point.control
 
-* currents at the operating point, each as a signal proportional to it
-* The power-up path's own current after start-up is read from the bias block's switches and
-* its reset tail output, which stay schematic devices when the csa core is extracted.
-save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-+ @n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids]
-+ @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
-op
+* currents at the operating point
 let op_idd = -i(vsup)
 let op_bleed = v(xdut.xchannel.xcsa.sbleed)
 let op_load = v(xdut.xchannel.xcsa.sload)
@@ -102,9 +105,6 @@ alterparam supply_start=0
 alterparam aid_gm=0
 reset
 option gmin=$gmin_now abstol=1e-13 chgtol=1e-16
-save all @n.xdut.xchannel.xbias.xout_csa.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_csa.xc1.xm.nsg13_hv_pmos[ids]
-+ @n.xdut.xchannel.xbias.xshaper_ptat1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xshaper_ctat_sink.xm.nsg13_hv_nmos[ids]
-+ @n.xdut.xchannel.xbias.xout_follower.xp1.xm.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xout_follower.xc1.xm.nsg13_hv_pmos[ids]
 let stop_time = {$op_plot}.tstop
 let step = stop_time/2000
 let maximum_step = stop_time/400

@@ -20,16 +20,18 @@ Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
 .param aid_gm=300n
 
+* saved vectors, kept across the ladder's resets
+.save i(vsupply) v(vref) v(xdut.amp) v(xdut.xchannel.vbleed) v(xdut.xchannel.ibias_csa)
+
 .control
 set num_threads=1
-* operating point
+* operating point, the transient's own
 set amp_node = xdut.amp
 set bleed_node = xdut.xchannel.vbleed
 set bias_node = xdut.xchannel.ibias_csa
+set ladder_transient
+alias ladder_analysis tran 20n 20u
 .include $ROOT/benches/operating_point.control
-
-save i(vsupply) v(xdut.amp) v(vref)
-tran 20n 20u
 
 * idle current, steady over the last 10 us
 let offset = abs(v(xdut.amp)[0] - v(vref)[0])

@@ -40,16 +40,6 @@ def main():
     spice.figure("gain_untrimmed_v_per_fc", untrimmed)
     spice.figure("pt_code", codes.pt)
     spice.figure("gain_code", codes.gain)
-
-    # code table at the corner's own temperature, nominal samples only
-    if corner.temp == 27 and not corner.seed:
-        for code in (0, 15):
-            table_gain, table_peaking = measure(corner, header, code, trim.CENTRE, f"pt{code}")
-            spice.figure(f"peaking_us_pt{code}", table_peaking)
-            spice.figure(f"gain_v_per_fc_pt{code}", table_gain)
-            table_gain, table_peaking = measure(corner, header, trim.CENTRE, code, f"gain{code}")
-            spice.figure(f"peaking_us_gain{code}", table_peaking)
-            spice.figure(f"gain_v_per_fc_gain{code}", table_gain)
     return 0
 
 

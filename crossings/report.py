@@ -14,7 +14,7 @@ CORNERS = {
 
 # figures shown for each block bench
 FIGURES = {
-    "csa": ["step_mv_2000e", "decay_us_31pa", "decay_us_200pa", "decay_us_1na",
+    "csa_block": ["step_mv_2000e", "decay_us_31pa", "decay_us_200pa", "decay_us_1na",
             "amp_offset_mv_200pa", "linearity_8000e_pct", "idd_ua"],
     "shaper": ["peak_mv", "peaking_us", "tau_in_us", "tau_fb_us", "gain_step_7_8_pct",
                "gain_ratio_0_8", "gain_ratio_15_8", "switch_on_kohm"],

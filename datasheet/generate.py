@@ -366,8 +366,13 @@ def extra_characteristics(run):
     return lines, noise
 
 
-def trim_table(run):
-    """The codes that the tester's two readings pick at each corner, and the code ranges at 27 C."""
+# process corners at the tester's condition, where make code-ranges reads the ends of the ranges
+TESTER_CORNERS = {"tt": "tt", "slow_cold": "slow_tester", "fast_hot": "fast_tester"}
+
+
+def trim_table(run, ranges_run):
+    """The codes that the tester's two readings pick at each corner, and the code ranges at the
+    tester's condition from a run of make code-ranges."""
     lines = ["| corner | first reading, codes 8, 8 | second reading | codes | peaking, pt 0 and 15 | "
              "gain, gain 0 and 15 |",
              "|---|---|---|---|---|---|"]
@@ -378,11 +383,12 @@ def trim_table(run):
         if not match:
             raise DatasheetError(f"the trim bench at {corner} printed no tester readings")
         reading = match.groupdict()
-        figures = bench_figures(run / "spec" / "trim" / f"{corner}_temp_27" / "command.log")
-        needed = ["peaking_us_pt0", "peaking_us_pt15", "gain_v_per_fc_gain0", "gain_v_per_fc_gain15"]
+        figures = bench_figures(ranges_run / "spec" / "code_ranges" / TESTER_CORNERS[corner] / "command.log")
+        needed = [f"{quantity}_{kind}{code}" for quantity in ("peaking_us", "gain_v_per_fc")
+                  for kind in ("pt", "gain") for code in (0, 15)]
         missing = [name for name in needed if name not in figures]
         if missing:
-            raise DatasheetError(f"the trim bench at {corner} and 27 C printed no {', '.join(missing)}")
+            raise DatasheetError(f"the code ranges at {TESTER_CORNERS[corner]} give no {', '.join(missing)}")
         ranges[corner] = figures
         second = ("same as the first" if reading["second_pt"] == "8" and reading["pt"] == "8"
                   else f"{reading['second_mv']} mV, {reading['second_us']} us at pt {reading['second_pt']}")
@@ -547,15 +553,15 @@ def plot_codes(table, ranges, kind, path, footer):
         for code in (0, 15):
             gain = figures.get(f"gain_v_per_fc_{kind}{code}")
             peaking = figures.get(f"peaking_us_{kind}{code}")
-            label = f"trim bench, {corner}" if code == 0 else None
+            label = f"code ranges, {corner}" if code == 0 else None
             if gain is None or peaking is None:
-                raise DatasheetError(f"the trim bench at {corner} printed no {kind} {code} figures")
+                raise DatasheetError(f"the code ranges at {corner} give no {kind} {code} figures")
             gain_axes.plot(code, gain, "s", markersize=4, color=COLOURS[corner], fillstyle="none", label=label)
             peaking_axes.plot(code, peaking, "s", markersize=4, color=COLOURS[corner], fillstyle="none")
     other = "gain" if kind == "pt" else "pt"
     gain_axes.set_ylabel("gain (V/fC)")
     peaking_axes.set_ylabel("peaking (us)")
-    peaking_axes.set_xlabel(f"{kind} code, {other} code 8, 27 C")
+    peaking_axes.set_xlabel(f"{kind} code, {other} code 8, 27 C and 3.3 V")
     peaking_axes.set_xticks(codes)
     gain_axes.set_title(f"Gain and peaking over the {kind} code")
     gain_axes.legend(fontsize=7, frameon=False, ncol=2)
@@ -723,6 +729,8 @@ def main(arguments=None):
                         help="how the run was made, for the datasheet's text")
     parser.add_argument("--code-table", type=pathlib.Path,
                         help="gain and peaking of every code at tt (nona/code_table.csv)")
+    parser.add_argument("--code-ranges", type=pathlib.Path, default=ROOT / "build" / "code_ranges",
+                        help="folder of a run of make code-ranges (default build/code_ranges)")
     parser.add_argument("--core-run", type=pathlib.Path,
                         help="folder of the same run's signoff/csa.toml (default: csa beside the run)")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "datasheet.md")
@@ -737,7 +745,7 @@ def main(arguments=None):
     verdict, report_items = read_report(run)
     table_lines = characteristics(run, rows, corner_settings, values, statuses).splitlines()
     extra_lines, supply_noise = extra_characteristics(run)
-    trim_codes, ranges = trim_table(run)
+    trim_codes, ranges = trim_table(run, options.code_ranges)
     found = pulses(run)
     code_table = read_code_table(options.code_table) if options.code_table else None
     drawn_area = core_area(options.core_run or run.parent / "csa")
@@ -750,8 +758,8 @@ def main(arguments=None):
     plot_pulses(found, options.figures / "pulse.png", footer + ", linearity bench")
     plot_enc(values, options.figures / "enc.png", footer + ", enc bench, .noise estimate")
     table_note = "code table and " if code_table else ""
-    plot_codes(code_table, ranges, "pt", options.figures / "pt_code.png", footer + f", {table_note}trim bench")
-    plot_codes(code_table, ranges, "gain", options.figures / "gain_code.png", footer + f", {table_note}trim bench")
+    plot_codes(code_table, ranges, "pt", options.figures / "pt_code.png", footer + f", {table_note}code ranges")
+    plot_codes(code_table, ranges, "gain", options.figures / "gain_code.png", footer + f", {table_note}code ranges")
     plot_startup(run, options.figures / "startup.png", footer + ", startup bench")
     plot_overload(run, options.figures / "overload.png", footer + ", overload bench")
 
@@ -771,11 +779,12 @@ def main(arguments=None):
         "supply_noise_typical": significant(supply_noise[TYPICAL], 3),
         "supply_noise_least": significant(min(supply_noise.values()), 3),
         "supply_noise_where": "{} at {} C".format(*min(supply_noise, key=supply_noise.get)),
-        "code_table": ("The lines are the code table at tt (`nona/code_table.csv`), and the squares are the "
-                       "trim bench's codes 0 and 15 at 27 C and each corner's supply in this run."
+        "code_table": ("The lines are the code table at tt (`nona/code_table.csv`), and the squares are codes "
+                       "0 and 15 at 27 C and 3.3 V at each process corner (`make code-ranges`)."
                        if code_table else
                        "The code table (`nona/code_table.csv`) was not given to this run of the generator, so the "
-                       "curves show only the trim bench's codes 0 and 15 at 27 C and each corner's supply."),
+                       "curves show only codes 0 and 15 at 27 C and 3.3 V at each process corner "
+                       "(`make code-ranges`)."),
         "selftest": selftest_text(values),
         "core_area": f"{drawn_area:.0f}",
         "area_table": area[0],

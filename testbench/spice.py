@@ -1,9 +1,11 @@
 """Channel decks for the command testbenches, run through ngspice at a sign-off corner."""
 
+import math
 import os
 import pathlib
 import re
 import subprocess
+import threading
 
 import numpy
 
@@ -68,8 +70,8 @@ set bias_node = xdut.xchannel.ibias_csa
 """
 
 
-def channel_deck(header, netlist, pt, gain, stimulus, analysis, rshot=1e18):
-    """A deck of the whole channel in its bench fixture."""
+def channel_deck(header, netlist, pt, gain, stimulus, analysis, rshot=1e18, nodesets=""):
+    """A deck of the whole channel in its bench fixture, with the run's nodesets where it has them."""
     return f"""* NONA channel, pt {pt}, gain {gain}
 {header}
 .include {netlist}
@@ -88,6 +90,7 @@ Xaid in xdut.amp vref operating_point_aid gm={{aid_gm}}
 {POWER_UP_AID}
 .param aid_gm=300n
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
+{nodesets}
 
 .control
 set num_threads=1
@@ -118,6 +121,81 @@ def run(deck, folder, name):
     return text
 
 
+# operating point, solved once a run for each condition
+# ngspice solves a new operating point for every analysis, and on the channel each one takes
+# dynamic gmin stepping, most of a pulse run's time. The first deck at a supply and temperature
+# solves it through the ladder and writes its node voltages, and every later deck of the run
+# gets them as .nodeset lines, from which Newton reaches the same point in a few iterations.
+CHANNEL_NODES = ("xdut", "in", "out")
+DUMP = "set numdgt=12\nprint all > {table}"
+
+
+def nodeset_lines(table, nodes):
+    """.nodeset lines for the circuit nodes in a `print all` table of an operating point.
+
+    A node is kept where its name, or the instance its name starts with, is one of `nodes`.
+    Branch currents and device-internal nodes, whose names hold a '#', are left out.
+    """
+    lines = []
+    for number, line in enumerate(table.splitlines(), 1):
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+        if not found:
+            raise SimulationError(f"line {number} of the operating point is not 'name = value': {line!r}")
+        name, value = found.groups()
+        if "#" in name or not (name in nodes or name.split(".")[0] in nodes):
+            continue
+        try:
+            voltage = float(value)
+        except ValueError:
+            raise SimulationError(f"line {number} of the operating point holds no number: {line!r}") from None
+        if not math.isfinite(voltage):
+            raise SimulationError(f"the operating point puts {name} at {value}")
+        lines.append(f".nodeset v({name})={voltage:.12g}")
+    if not lines:
+        raise SimulationError(f"the operating point holds none of the nodes of {', '.join(nodes)}")
+    return lines
+
+
+def condition(header):
+    """The header's temperature and supply, as a name."""
+    temp = re.search(r"^\s*\.temp\s+(\S+)", header, re.I | re.M)
+    vdd = re.search(r"^\s*\.param\s+vdd\s*=\s*(\S+)", header, re.I | re.M)
+    if not (temp and vdd):
+        raise SimulationError("the corner header has no .temp or vdd line")
+    return f"{temp.group(1)}C_{vdd.group(1)}V"
+
+
+def solve_nodesets(deck, folder, name, nodes):
+    """Run a deck whose control block ends with DUMP into {name}.op, and write {name}.nodesets."""
+    run(deck, folder, name)
+    table = pathlib.Path(folder) / f"{name}.op"
+    try:
+        lines = nodeset_lines(table.read_text(), nodes)
+    except OSError as error:
+        raise SimulationError(f"{name}: the operating point was not written: {error}") from None
+    path = pathlib.Path(folder) / f"{name}.nodesets"
+    path.write_text("* operating point of this run, written by its first deck\n" + "\n".join(lines) + "\n")
+    return f".include {path}"
+
+
+# Benches that run pulses in threads solve each condition once between them.
+SOLVING = threading.Lock()
+
+
+def operating_point(corner, header):
+    """The .include line of the channel's nodesets at the header's condition, solved on first use
+    at the centre codes."""
+    name = f"operating_point_{condition(header)}"
+    path = corner.folder / f"{name}.nodesets"
+    with SOLVING:
+        if path.exists():
+            return f".include {path}"
+        deck = channel_deck(header, corner.netlist, 8, 8, "", DUMP.format(table=f"{name}.op"))
+        return solve_nodesets(deck, corner.folder, name, CHANNEL_NODES)
+
+
 def stimulus_line(charge_e, kind):
     """The fixture's charge source: a tester step ('calibration') or a BGO pulse ('scintillator')."""
     charge = charge_e * ELECTRON_CHARGE
@@ -128,17 +206,25 @@ def stimulus_line(charge_e, kind):
     raise ValueError(f"unknown stimulus {kind}")
 
 
+# largest time step of a pulse run
+# At tt the tester's reading at 20 ns came within 0.02% of one at 5 ns, as close as the 10 ns
+# that the print step alone gave, in half the time.
+MAXIMUM_STEP = 20e-9
+
+
 def pulse(corner, header, pt, gain, charge_e, kind, name, stop=None):
     """Time and output of one pulse: a tester step ('calibration') or a BGO pulse ('scintillator')."""
     stimulus = stimulus_line(charge_e, kind)
     stop = stop or EVENT_TIME + EVENT_WINDOW
     table = f"{name}.data"
     analysis = f"""save v(out) v(xdut.amp) v(vref)
-tran 10n {stop:g}
+tran 10n {stop:g} 0 {MAXIMUM_STEP:g}
 let offset = v(xdut.amp)[0] - v(vref)[0]
 echo "result offset $&offset"
 wrdata {table} v(out)"""
-    log = run(channel_deck(header, corner.netlist, pt, gain, stimulus, analysis), corner.folder, name)
+    deck = channel_deck(header, corner.netlist, pt, gain, stimulus, analysis,
+                        nodesets=operating_point(corner, header))
+    log = run(deck, corner.folder, name)
     time, voltage = read_table(corner.folder / table)
     check_operating_point(log, time, voltage, name)
     return time, voltage

@@ -70,7 +70,7 @@ Rows that this run does not meet, with the reasons that the pending list gives:
 
 ### Trim at each corner
 
-The trim bench trims each process corner as the tester does, at 27 C and 3.3 V with 2000 e- through a 1 pF calibration capacitor, and the same codes are then held at the corner's own supply and temperature. The code ranges are read at 27 C and the corner's supply with the other code at 8.
+The trim bench trims each process corner as the tester does, at 27 C and 3.3 V with 2000 e- through a 1 pF calibration capacitor, and the same codes are then held at the corner's own supply and temperature. The code ranges are read at the tester's condition at each process corner, with the other code at 8.
 
 {{trim_codes}}
 
