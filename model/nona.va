@@ -6,8 +6,9 @@ module nona(in, out, vref, vdd, vss);
     inout in, out, vref, vdd, vss;
     electrical in, out, vref, vdd, vss;
 
-    // csa: charge on Cf as a voltage, csa output, reset lag, compensation
-    electrical charge, csa, lag, compensation;
+    // csa: charge on Cf as a voltage, csa output, reset pair's tail and mirror, compensation and
+    // the slow loop's mirror
+    electrical charge, csa, tail, lag, compensation, held;
     // buffer output, the input string's taps, summing node, shaper output, follower
     electrical buffered, string0, middle1, string1, middle2, string2, middle3, string3, middle4;
     electrical summing, shaped, followed;
@@ -16,10 +17,14 @@ module nona(in, out, vref, vdd, vss);
     parameter real csa_gain = 18.6e12 from (0:inf);         // V/C at the csa output
     parameter real rise_time = 60e-9 from (0:inf);
     parameter real reset_time = 13e-6 from (0:inf);         // small-signal, at DC
-    parameter real reset_prompt_share = 0.3 from [0:1];
-    parameter real reset_lag_time = 3e-6 from (0:inf);
+    parameter real reset_sink_share = 0.5 from [0:1];       // vref side, through the tail
+    parameter real reset_tail_time = 2e-6 from (0:inf);
+    parameter real reset_tail_lead = 0.1 from [0:1);        // of the tail's swing, at once
+    parameter real reset_lag_time = 2e-6 from (0:inf);      // sense side, through the mirror
     parameter real reset_range = 70e-3 from (0:inf);        // reset pair's tanh scale
     parameter real compensation_time = 0.5e-3 from (0:inf);
+    parameter real compensation_prompt_share = 0.25 from [0:1];
+    parameter real compensation_lag_time = 18e-6 from (0:inf);
     parameter real input_level = 0.6 from (0:inf);          // in below vdd
 
     // buffer
@@ -38,7 +43,7 @@ module nona(in, out, vref, vdd, vss);
     parameter real follower_time = 20e-9 from (0:inf);
     parameter real baseline = 0.75;                         // out above vref
 
-    real feedback_capacitance, reset_conductance, reset_limit, pulled;
+    real feedback_capacitance, reset_conductance, reset_limit, pulled, sunk;
     real input_current, reset_current, compensation_current;
     real input_capacitance, half_section, section_substrate, buffer_resistance;
     real feedback_resistance, transconductance;
@@ -62,13 +67,17 @@ module nona(in, out, vref, vdd, vss);
         input_current = input_conductance * (V(in, vdd) + input_level);
         I(in, vdd) <+ input_current;
 
-        // reset pair, part of it through the slow mirror
+        // reset pair, the vref side after its tail node and the sense side through the mirror
         pulled = tanh(V(csa) / reset_range);
+        I(tail) <+ state_conductance * (reset_tail_time * ddt(V(tail)) + V(tail) - pulled);
         I(lag) <+ state_conductance * (reset_lag_time * ddt(V(lag)) + V(lag) - pulled);
-        reset_current = reset_limit * (reset_prompt_share * pulled + (1 - reset_prompt_share) * V(lag));
+        sunk = reset_tail_lead * pulled + (1 - reset_tail_lead) * V(tail);
+        reset_current = reset_limit * (reset_sink_share * sunk + (1 - reset_sink_share) * V(lag));
 
-        // compensation, a slow integrator of the csa output
-        I(compensation) <+ state_conductance * (compensation_time * ddt(V(compensation)) - V(csa));
+        // compensation, a slow integrator of the csa output, part of it through its own mirror
+        I(held) <+ state_conductance * (compensation_lag_time * ddt(V(held)) + V(held) - V(csa));
+        I(compensation) <+ state_conductance * (compensation_time * ddt(V(compensation))
+            - compensation_prompt_share * V(csa) - (1 - compensation_prompt_share) * V(held));
         compensation_current = reset_conductance * V(compensation);
 
         // charge into Cf

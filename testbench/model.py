@@ -24,7 +24,10 @@ COARSE_STEP = 20e-9
 FINE_STEP = 1e-9
 
 # frequency bands of the fits, Hz
+# The compensation carries current only below a few kHz. Above that the hold node shows mostly
+# its wiring to the csa output.
 CSA_BAND = (10.0, 2e6)
+HOLD_BAND = (10.0, 5e3)
 BUFFER_BAND = (1e3, 3e6)
 SHAPER_BAND = (10e3, 3e6)
 
@@ -44,10 +47,14 @@ class Parameters:
     csa_gain: float             # V/C at the csa output
     rise_time: float            # s
     reset_time: float           # s, small-signal
-    reset_prompt_share: float   # of the reset conductance, without the lag
-    reset_lag_time: float       # s
+    reset_sink_share: float     # of the reset conductance, on the vref side through the tail
+    reset_tail_time: float      # s, the pair's tail node
+    reset_tail_lead: float      # of the tail's swing, straight from the csa output
+    reset_lag_time: float       # s, the mirror on the sense side
     reset_range: float          # V at the csa output
     compensation_time: float    # s
+    compensation_prompt_share: float    # of the slow loop's current, without its mirror's lag
+    compensation_lag_time: float        # s
     input_level: float          # V below vdd
     buffer_gain: float
     buffer_time: float          # s, buffer output resistance times Cs
@@ -71,10 +78,14 @@ class Parameters:
             "csa_gain_mv_per_fc": self.csa_gain * 1e-12,
             "rise_time_ns": self.rise_time * 1e9,
             "reset_time_us": self.reset_time * 1e6,
-            "reset_prompt_share": self.reset_prompt_share,
+            "reset_sink_share": self.reset_sink_share,
+            "reset_tail_time_us": self.reset_tail_time * 1e6,
+            "reset_tail_lead": self.reset_tail_lead,
             "reset_lag_time_us": self.reset_lag_time * 1e6,
             "reset_range_mv": self.reset_range * 1e3,
             "compensation_time_us": self.compensation_time * 1e6,
+            "compensation_prompt_share": self.compensation_prompt_share,
+            "compensation_lag_time_us": self.compensation_lag_time * 1e6,
             "input_level_v": self.input_level,
             "buffer_gain": self.buffer_gain,
             "buffer_time_ns": self.buffer_time * 1e9,
@@ -91,12 +102,31 @@ class Parameters:
 
 # block decks
 
+def power_up_aid(channel, csa):
+    """The bench's power-up aid on the power-up nets of the channel at `channel` and its csa at `csa`,
+    with far_low left to the circuit.
+
+    far_low is the far-low detector's drain, which sits on the detector's follower, about 0.55 V
+    up, not at 0 V. Held at 0 V it took the follower down with it, and a transient from that point
+    spent well over 10 us bringing it back. Meanwhile the csa output drifted, and the csa's pulse
+    read a reset that did not match its AC run. Left free, the operating point has far_low at its
+    own level, and the aid's far_low pin goes to a resistor.
+    """
+    return (f"Xpower_up_aid {channel}hold {channel}early {channel}boost {channel}powerup {channel}ireplica "
+            f"{channel}ipowerup aid_far_low {csa}near {csa}high_low\n+ {csa}running vdd power_up_aid\n"
+            f"Raid_far_low aid_far_low 0 1meg")
+
+
 def codes_line(pt, gain):
     return f"Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt={pt} gain={gain}"
 
 
 def csa_deck(header, netlist, pt, gain):
-    """The csa in its place in the channel, so that its buffer drives the shaper, with a test current into in."""
+    """The csa in its place in the channel, so that its buffer drives the shaper, with a test current into in.
+
+    Besides the csa output and buf, the run records the reset pair's tail, the gate of its
+    mirror and the compensation's hold node, whose currents reach in.
+    """
     return f"""* NONA csa in the channel, pt {pt}, gain {gain}
 {header}
 .include {netlist}
@@ -112,7 +142,7 @@ Rtest test 0 50
 Cload out 0 10p
 Iprobe vdd in dc 0 ac 1
 Xaid in xdut.amp vref operating_point_aid gm={{aid_gm}}
-{spice.POWER_UP_AID}
+{power_up_aid('xdut.xchannel.', 'xdut.xchannel.xcsa.')}
 .param aid_gm=300n
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
@@ -130,7 +160,13 @@ let amp_real = real(v(xdut.amp))
 let amp_imag = imag(v(xdut.amp))
 let buf_real = real(v(xdut.xchannel.buf))
 let buf_imag = imag(v(xdut.xchannel.buf))
-wrdata csa_pt{pt}_gain{gain}.data amp_real amp_imag buf_real buf_imag
+let tail_real = real(v(xdut.xchannel.xcsa.rtail))
+let tail_imag = imag(v(xdut.xchannel.xcsa.rtail))
+let mirror_real = real(v(xdut.xchannel.xcsa.rmirror))
+let mirror_imag = imag(v(xdut.xchannel.xcsa.rmirror))
+let hold_real = real(v(xdut.xchannel.xcsa.vcomp))
+let hold_imag = imag(v(xdut.xchannel.xcsa.vcomp))
+wrdata csa_pt{pt}_gain{gain}.data amp_real amp_imag buf_real buf_imag tail_real tail_imag mirror_real mirror_imag hold_real hold_imag
 .endc
 .end
 """
@@ -159,8 +195,7 @@ Xdetector in vdd detector
 Rtest test 0 50
 Icharge vdd in pwl({wave})
 Xaid in amp vref operating_point_aid gm={{aid_gm}}
-Xpower_up_aid hold early boost powerup ireplica ipowerup xcsa.far_low xcsa.near xcsa.high_low
-+ xcsa.running vdd power_up_aid
+{power_up_aid('', 'xcsa.')}
 .param aid_gm=300n
 
 * blocks as wired in the channel
@@ -300,46 +335,134 @@ def checked(misfit, what):
         raise spice.SimulationError(f"the {what} fit leaves {misfit:.1%} rms")
 
 
-# csa: the input current sees Y = s Cf (1 + s rise) + g (prompt + (1 - prompt)/(1 + s lag)) + g/(s compensation)
+# csa: the input current sees Cf with the rise, the reset pair's two sides and the compensation
+# Y = s Cf (1 + s rise) + g (sink tail + (1 - sink)/(1 + s lag)) + g/(s compensation) hold
+# tail = (1 + s lead tail_time)/(1 + s tail_time), hold = prompt + (1 - prompt)/(1 + s hold_lag)
 
-def fit_csa(frequency, amp):
-    """Feedback capacitance, rise, reset and compensation from the csa output's response to a current into in."""
-    inside = band(frequency, CSA_BAND)
-    s = 2j * math.pi * frequency[inside]
-    # the current flows into in, so the csa output falls
-    admittance = -1 / amp[inside]
-
-    def attempt(lag):
-        columns = [s, s * s, numpy.ones_like(s), 1 / (1 + s * lag), 1 / s]
-        return linear_fit(columns, admittance)
-
-    # the lag enters nonlinearly, so it is searched on a grid and refined by golden section
-    grid = numpy.logspace(-8, -4, 81)
-    misfits = [attempt(lag)[1] for lag in grid]
+def searched(misfit_of, low, high):
+    """The time constant between low and high with the least misfit: a grid, then golden section."""
+    grid = numpy.logspace(math.log10(low), math.log10(high), 81)
+    misfits = [misfit_of(time) for time in grid]
     best = int(numpy.argmin(misfits))
     low, high = math.log(grid[max(best - 1, 0)]), math.log(grid[min(best + 1, grid.size - 1)])
     golden = (math.sqrt(5) - 1) / 2
     for _ in range(40):
         a, b = high - golden * (high - low), low + golden * (high - low)
-        if attempt(math.exp(a))[1] < attempt(math.exp(b))[1]:
+        if misfit_of(math.exp(a)) < misfit_of(math.exp(b)):
             high = b
         else:
             low = a
-    lag = math.exp((low + high) / 2)
-    (capacitance, capacitance_rise, prompt, lagging, integral), misfit = attempt(lag)
+    return math.exp((low + high) / 2)
+
+
+def fit_hold(frequency, amp, hold):
+    """Prompt share and lag of the compensation from its hold node over the csa output.
+
+    The slow loop's transconductor returns part of its current through its own mirror, so the
+    hold node integrates the csa output partly at once and partly through a lag.
+    """
+    inside = band(frequency, HOLD_BAND)
+    s = 2j * math.pi * frequency[inside]
+    # the hold node falls as the csa output rises
+    slope = -s * hold[inside] / amp[inside]
+
+    def attempt(lag):
+        return linear_fit([numpy.ones_like(s), 1 / (1 + s * lag)], slope)
+
+    lag = searched(lambda time: attempt(time)[1], 1e-7, 1e-2)
+    (prompt, lagging), misfit = attempt(lag)
+    checked(misfit, "hold node")
+    if not (prompt > 0 and lagging > 0):
+        raise spice.SimulationError("the hold node does not integrate the csa output")
+    return {"compensation_prompt_share": prompt / (prompt + lagging), "compensation_lag_time": lag,
+            "hold_scale": prompt + lagging}
+
+
+def fit_tail(frequency, amp, tail):
+    """Time constant and lead of the reset pair's tail node over the csa output.
+
+    The sense device's gate capacitance carries a share of the output onto the tail at once,
+    which is the lead. The fit is linear: tail (1 + s time) = level (1 + s lead time).
+    """
+    inside = band(frequency, CSA_BAND)
+    s = 2j * math.pi * frequency[inside]
+    response = tail[inside] / amp[inside]
+    weight = 1 / numpy.abs(response)
+    matrix = numpy.column_stack([numpy.ones_like(s), s, -s * response]) * weight[:, None]
+    goal = response * weight
+    (level, leading, time), *_ = numpy.linalg.lstsq(numpy.vstack([matrix.real, matrix.imag]),
+                                                    numpy.concatenate([goal.real, goal.imag]), rcond=None)
+    fitted = (level + s * leading) / (1 + s * time)
+    misfit = float(numpy.sqrt(numpy.mean(numpy.abs(fitted / response - 1) ** 2)))
+    checked(misfit, "tail node")
+    if not (level > 0 and time > 0 and 0 <= leading < level * time):
+        raise spice.SimulationError("the reset pair's tail does not follow the csa output")
+    return {"reset_tail_time": time, "reset_tail_lead": leading / (level * time), "tail_level": level}
+
+
+def fit_csa(frequency, amp, tail, mirror, hold):
+    """Feedback capacitance, rise, reset and compensation from the csa output's response to a
+    current into in, with the responses of the reset pair's tail, its mirror and the hold node.
+
+    The sink side of the pair follows the tail node and the sense side returns through the
+    mirror, so their currents take the shapes of those two nodes, and the hold node gives the
+    compensation's. Their shares then come from a linear fit on the measured shapes: the two
+    sides can lag alike, and a fit on time constants alone cannot tell them apart. The mirror's
+    lag is then fitted for the model's form.
+    """
+    tail_fit = fit_tail(frequency, amp, tail)
+    hold_fit = fit_hold(frequency, amp, hold)
+    inside = band(frequency, CSA_BAND)
+    s = 2j * math.pi * frequency[inside]
+    # the current flows into in, so the csa output falls
+    admittance = -1 / amp[inside]
+
+    # shares on the measured shapes, each 1 at low frequency
+    sink_shape = tail[inside] / amp[inside] / tail_fit["tail_level"]
+    mirror_shape = mirror[inside] / amp[inside]
+    mirror_shape = mirror_shape / mirror_shape[0].real
+    hold_shape = -hold[inside] / amp[inside] / hold_fit["hold_scale"]
+    (capacitance, capacitance_rise, sink, returned, integral), misfit = linear_fit(
+        [s, s * s, sink_shape, mirror_shape, hold_shape], admittance)
     checked(misfit, "csa")
-    conductance = prompt + lagging
-    if not (capacitance > 0 and capacitance_rise > 0 and prompt > 0 and lagging > 0 and integral > 0):
+    if not (capacitance > 0 and capacitance_rise > 0 and sink > 0 and returned > 0 and integral > 0):
         raise spice.SimulationError("the csa's response does not fit a charge amplifier with a reset")
-    return {
+    conductance = sink + returned
+    found = {
         "capacitance": capacitance,
         "rise_time": capacitance_rise / capacitance,
         "reset_time": capacitance / conductance,
-        "reset_prompt_share": prompt / conductance,
-        "reset_lag_time": lag,
+        "reset_sink_share": sink / conductance,
+        "reset_tail_time": tail_fit["reset_tail_time"],
+        "reset_tail_lead": tail_fit["reset_tail_lead"],
         "compensation_time": conductance / integral,
-        "misfit": misfit,
+        "compensation_prompt_share": hold_fit["compensation_prompt_share"],
+        "compensation_lag_time": hold_fit["compensation_lag_time"],
     }
+
+    # the model's response with the mirror as one lag
+    def misfit_at(lag):
+        modelled = csa_admittance(frequency[inside], dict(found, reset_lag_time=lag))
+        return float(numpy.sqrt(numpy.mean(numpy.abs(modelled / admittance - 1) ** 2)))
+
+    found["reset_lag_time"] = searched(misfit_at, 1e-8, 1e-4)
+    found["misfit"] = misfit_at(found["reset_lag_time"])
+    checked(found["misfit"], "csa model")
+    return found
+
+
+def csa_admittance(frequency, csa):
+    """What the model's csa presents to a current into in, as the csa's AC run reads it."""
+    s = 2j * math.pi * numpy.asarray(frequency)
+    capacitance = csa["capacitance"]
+    conductance = capacitance / csa["reset_time"]
+    sink = csa["reset_sink_share"]
+    tail_time, lead = csa["reset_tail_time"], csa["reset_tail_lead"]
+    prompt, hold_lag = csa["compensation_prompt_share"], csa["compensation_lag_time"]
+    reset = conductance * (sink * (1 + s * lead * tail_time) / (1 + s * tail_time)
+                           + (1 - sink) / (1 + s * csa["reset_lag_time"]))
+    compensation = conductance / (s * csa["compensation_time"]) * (prompt + (1 - prompt) / (1 + s * hold_lag))
+    return s * capacitance * (1 + s * csa["rise_time"]) + reset + compensation
 
 
 def csa_response(csa, time, points):
@@ -348,21 +471,23 @@ def csa_response(csa, time, points):
     conductance = capacitance / csa["reset_time"]
     scale = csa["reset_range"]
     limit = conductance * scale
-    prompt = csa["reset_prompt_share"]
-    rise, lag, integral = csa["rise_time"], csa["reset_lag_time"], csa["compensation_time"]
+    sink, lead = csa["reset_sink_share"], csa["reset_tail_lead"]
+    rise, tail_time, lag = csa["rise_time"], csa["reset_tail_time"], csa["reset_lag_time"]
+    integral, prompt, hold_lag = csa["compensation_time"], csa["compensation_prompt_share"], csa["compensation_lag_time"]
     if not rise > 2 * COARSE_STEP:
         raise spice.SimulationError(f"a rise of {rise * 1e9:.1f} ns is too short for the model's time step")
     times = [point[0] for point in points]
     values = [point[1] for point in points]
 
-    def slope(moment, charged, output, lagged, compensation):
+    def slope(moment, charged, output, tail, lagged, compensation, held):
         current = numpy.interp(moment, times, values)
         pulled = math.tanh(output / scale)
-        reset = limit * (prompt * pulled + (1 - prompt) * lagged)
+        reset = limit * (sink * (lead * pulled + (1 - lead) * tail) + (1 - sink) * lagged)
         return (-(current + reset + conductance * compensation) / capacitance, (charged - output) / rise,
-                (pulled - lagged) / lag, output / integral)
+                (pulled - tail) / tail_time, (pulled - lagged) / lag,
+                (prompt * output + (1 - prompt) * held) / integral, (output - held) / hold_lag)
 
-    state = (0.0, 0.0, 0.0, 0.0)
+    state = (0.0,) * 6
     outputs = [0.0]
     for start, stop in zip(time[:-1], time[1:]):
         h = stop - start
@@ -414,9 +539,15 @@ def levenberg_marquardt(residual, logs, iterations=200):
 
 
 def fit_steps(time, amp, csa):
-    """Charge gain and the reset's prompt share and lag from the 2000 e- pulse, then the reset's
-    input range from the large one. The rise, the reset's conductance and the compensation stay
-    as the AC run gave them."""
+    """Charge gain and the reset's mirror lag from the 2000 e- pulse, then the reset's input range
+    from the large one. The rise, the reset's conductance, its two sides' shares, its tail and the
+    compensation stay as the AC run gave them.
+
+    The pulse barely tells the reset's two sides apart once they lag alike. Freed here, the sink
+    side's share stayed at 0.54 at tt but ran from 0.60 to 0.82 at slow_cold and from 0.51 to zero
+    at fast_hot, for at most 0.13% less misfit. So the shares stay as the AC run measured them,
+    on the shapes of the nodes that carry them.
+    """
     before = (time >= spice.EVENT_TIME - 1e-6) & (time <= spice.EVENT_TIME)
     if numpy.count_nonzero(before) < 3 or time[-1] < STEP_STOP * 0.999:
         raise spice.SimulationError("the csa's step run is too short")
@@ -433,16 +564,14 @@ def fit_steps(time, amp, csa):
     trial = dict(csa, reset_range=1.0)
 
     def residual(logs):
-        trial.update(capacitance=math.exp(logs[0]), reset_prompt_share=min(math.exp(logs[1]), 1.0),
-                     reset_lag_time=math.exp(logs[2]))
+        trial.update(capacitance=math.exp(logs[0]), reset_lag_time=math.exp(logs[1]))
         return (csa_response(trial, grid, small) - measured) / depth
 
-    logs = numpy.log([csa["capacitance"], csa["reset_prompt_share"], csa["reset_lag_time"]])
+    logs = numpy.log([csa["capacitance"], csa["reset_lag_time"]])
     logs, cost = levenberg_marquardt(residual, logs, iterations=40)
     misfit = math.sqrt(cost / grid.size)
     checked(misfit, "csa step")
-    fitted = dict(csa, capacitance=math.exp(logs[0]), reset_prompt_share=min(math.exp(logs[1]), 1.0),
-                  reset_lag_time=math.exp(logs[2]), step_misfit=misfit)
+    fitted = dict(csa, capacitance=math.exp(logs[0]), reset_lag_time=math.exp(logs[1]), step_misfit=misfit)
 
     # large pulse: the times at which it returns through 90% and 60% of its depth
     full_grid = time_grid(spice.EVENT_TIME - 1e-6, STEP_STOP, [spice.EVENT_TIME, LARGE_TIME])
@@ -592,11 +721,10 @@ def parameters(corner, header, codes):
         offset = result(log, "offset")
         if not abs(offset) < spice.AID_WINDOW:
             raise spice.SimulationError(f"{name}: the csa output sits {offset * 1e3:.1f} mV from vref")
-        frequency, (amp_real, amp_imag, buf_real, buf_imag) = read_columns(
-            folder / f"csa_pt{pt}_gain{gain}.data", 4)
-        amp = amp_real + 1j * amp_imag
-        fit = fit_csa(frequency, amp)
-        fit.update(frequency=frequency, amp=amp, buf=buf_real + 1j * buf_imag,
+        frequency, columns = read_columns(folder / f"csa_pt{pt}_gain{gain}.data", 10)
+        amp, buf, tail, mirror, hold = (real + 1j * imag for real, imag in zip(columns[::2], columns[1::2]))
+        fit = fit_csa(frequency, amp, tail, mirror, hold)
+        fit.update(frequency=frequency, amp=amp, buf=buf,
                    input_level=result(log, "in_level"), buf_level=result(log, "buf_level"))
         csa[pt, gain] = fit
 
@@ -626,8 +754,11 @@ def parameters(corner, header, codes):
         found[pt, gain] = Parameters(
             pt=pt, gain=gain,
             csa_gain=1 / fit["capacitance"], rise_time=fit["rise_time"], reset_time=fit["reset_time"],
-            reset_prompt_share=fit["reset_prompt_share"], reset_lag_time=fit["reset_lag_time"],
-            reset_range=fit["reset_range"], compensation_time=fit["compensation_time"], input_level=fit["input_level"],
+            reset_sink_share=fit["reset_sink_share"], reset_tail_time=fit["reset_tail_time"],
+            reset_tail_lead=fit["reset_tail_lead"], reset_lag_time=fit["reset_lag_time"],
+            reset_range=fit["reset_range"], compensation_time=fit["compensation_time"],
+            compensation_prompt_share=fit["compensation_prompt_share"],
+            compensation_lag_time=fit["compensation_lag_time"], input_level=fit["input_level"],
             buffer_gain=buffer_gain, buffer_time=buffer_time,
             shaper_gain=shaper["shaper_gain"], input_time=shaper["input_time"],
             substrate_share=shaper["substrate_share"], feedback_time=shaper["feedback_time"],

@@ -81,8 +81,8 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | reset_boosted_margin (ours) | at least 45 deg | 46.6 deg worst (fast_hot, 20 pF), 71.0 deg best | all, 2 to 20 pF | met | extracted core |
 | overload_recovery (ours) | at most 200 us | 1.0 to 2.4 ms with the pull-down, 0.6 to 2.3 ms without (schematic, before the CI run) | all three | unmet, pending | extracted core |
 | supply_current | at most 0.6 mA | 0.514 mA | tt | met | extracted core |
-| model_agreement | at most 3% | 0.09 to 0.59% | all three | met | model against extracted core |
-| model_function_typical (ours) | 27.2 to 33.2 mV | 29.52 mV | tt | met | model |
+| model_agreement | at most 3% | 0.85 to 1.18% (work tree of 29fc17a, see Model) | all three | met | model against extracted core |
+| model_function_typical (ours) | 27.2 to 33.2 mV | 29.64 mV (work tree of 29fc17a, see Model) | tt | met | model |
 | reset_decay_31pa (ours) | 8 to 12 us | 8.97 to 10.77 us | all three | met | extracted core |
 | reset_decay_1na (ours) | 8 to 12 us | 8.41 to 10.22 us | all three | met | extracted core |
 | reset_offset (ours) | -20 to 20 mV | -6.34 to 4.34 mV | slow_cold, -40 C, six samples | met | extracted core |
@@ -115,17 +115,17 @@ The start-up failure note (`doc/failures/startup.md`) records how the path got h
 
 ## Model
 
-`model/nona.va` is a Verilog-A model of the channel at one pair of codes, compiled by OpenVAF. The csa integrates the input current on its feedback capacitance and rises with one time constant. Its reset is a tanh-limited transconductance of which a share follows the csa output at once and the rest through a lag of about 3 us (the pair's mirror), and a slow integrator carries the detector leakage. The buffer drives the shaper's input through its output resistance. The shaper's input string is Cs and Rs in four sections with the rppd's substrate capacitance at their middles, its feedback is Rf parallel Cf2, and its amplifier is a transconductance set by the loop gain at 1/(Rs Cs). The follower adds its gain, its time constant and the baseline.
+`model/nona.va` is a Verilog-A model of the channel at one pair of codes, compiled by OpenVAF. The csa integrates the input current on its feedback capacitance and rises with one time constant. Its reset is a tanh-limited transconductance in two halves. The vref side follows the pair's tail node, about 2 us behind with a tenth of its swing at once, and the sense side returns through the pair's mirror, about 2.6 to 3 us behind. A slow integrator carries the detector leakage, a quarter of it at once and the rest through its transconductor's mirror, 13 to 21 us behind. The buffer drives the shaper's input through its output resistance. The shaper's input string is Cs and Rs in four sections with the rppd's substrate capacitance at their middles, its feedback is Rf parallel Cf2, and its amplifier is a transconductance set by the loop gain at 1/(Rs Cs). The follower adds its gain, its time constant and the baseline.
 
-`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset conductance and the compensation, and the csa's buffer into the shaper. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the reset's lag and its input range. An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The figures below come from the model bench in the fresh-clone CI run of 68544ac, with the extracted csa core in the channel. The model runs use the gear method, since the trapezoidal rule rang up at one code of the slow corner in the records (`doc/failures/model.md`).
+`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset and the compensation, and the csa's buffer into the shaper. Besides the csa output it records the reset pair's tail, its mirror's gate and the hold node, whose shapes the currents of the two reset sides and of the compensation take, so the fit gets each share from them. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the mirror's lag and the reset's input range. These block runs leave the csa's far_low net free, which the channel benches' power-up aid holds at 0 V, 0.55 V under its own level, which takes 0.4 to 0.8% off the channel's 2000 e- BGO pulse at the trimmed codes (see the model failure note, section Reset after the power-up path). An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The figures below come from the model bench (`signoff sim signoff/nona.toml model`) at each corner on the work tree of 29fc17a with the model's tail, mirror and hold fits, with the extracted csa core in the channel. The channel column is the bench's own channel run, which holds far_low at 0 V, and the model reads 0.28 to 0.66% over the channel run with far_low free. The model runs use the gear method, since the trapezoidal rule rang up at one code of the slow corner in the records (`doc/failures/model.md`).
 
 | corner | codes | model | channel | difference | model at the centre codes |
 | --- | --- | --- | --- | --- | --- |
-| tt | pt 7, gain 9 | 29.442 mV | 29.468 mV | -0.09% | 29.524 mV |
-| slow_cold | pt 2, gain 14 | 29.563 mV | 29.391 mV | +0.59% | 27.769 mV |
-| fast_hot | pt 13, gain 4 | 29.210 mV | 29.250 mV | -0.14% | 31.145 mV |
+| tt | pt 6, gain 10 | 30.094 mV | 29.839 mV | +0.85% | 29.635 mV |
+| slow_cold | pt 2, gain 14 | 29.652 mV | 29.331 mV | +1.09% | 27.783 mV |
+| fast_hot | pt 13, gain 5 | 30.226 mV | 29.874 mV | +1.18% | 31.279 mV |
 
-The model has no test pin, so the self-test charge is not modelled. `doc/failures/model.md` records what the first fits missed. The planted fault gain_bits_reversed, which swaps the shaper's gain bits, moves the model's centre peak under the 27.2 mV of model_function_typical, and signoff counts it caught in the same run.
+The model has no test pin, so the self-test charge is not modelled. `doc/failures/model.md` records what the first fits missed. The planted fault gain_bits_reversed, which swaps the shaper's gain bits, moves the model's centre peak under the 27.2 mV of model_function_typical (24.846 mV at tt in a copy of the same work tree), and signoff counts it caught in the same run.
 
 ## Records
 

@@ -26,9 +26,40 @@ At slow_cold the 40000 e- pulse slews the csa output back at about 2.4 mV/us, an
 
 The records (`make records`) run the model at every code of five corners. With the trapezoidal rule the run at pt 10 of slow_tester rang up to 2.8e9 V before any pulse, so the model runs moved to gear, as the channel's runs use. Gear with reltol 1e-4 then stopped the tester's step at pt 8, gain 1 of fast_hot with timestep too small at the model's charge node, so we took gear at its default tolerance. In the lot that followed, one die's second reading read 0.899 us where its pt should give 1.005 us and the procedure refused it. Its run started with a kick of 170 mV that was still decaying at the event. The in node sits near vdd, and through the model's 1 S virtual ground the tolerance on its voltage becomes a current into Cf. A scan of the 655 model runs of that record and of the CI run found four more that moved over 0.5 mV in the microsecond before the event, the largest 1.5 mV. Each model run now checks that its output is still before the event, as the channel's runs do, and takes the run again with reltol 1e-4 where it is not, which settled that die's run. The model bench's own runs in the CI run of 68544ac moved under 0.003 mV, so its figures stay as they were. The lasting fix is a virtual ground that carries the branch current itself, which we have not tried yet.
 
+## Reset after the power-up path
+
+From the power-up path on (56e91b2) the model bench stopped at tt, slow_cold and fast_hot with "the csa's response does not fit a charge amplifier with a reset" (fresh-clone CI run of 56e91b2, and again at 29fc17a). The fit's prompt share came out at -1% of the reset conductance at tt (pt 6, gain 10), -2% at slow_cold and -8% at fast_hot. We found three causes.
+
+The reset pair's tail got slower. The power-up path hangs two more devices on the tail, the dip-gated and the boost tail devices, and they sit in the power-up rows, so the tail net now carries 15.2 fF of wiring against 5.7 fF before (6.0 fF to vss, 2.9 fF to ipowerup, 1.7 fF to vcomp). Its time constant went from 0.77 to 1.84 us (csa AC run at tt, pt 6, gain 10, at 9912553 and at 29fc17a). The vref side of the pair follows the tail, so the part of the reset that used to follow the csa output at once now lags about as long as the mirror side, and at the csa output the two sides look alike. On a copy of the extracted netlist with series sources in the pair's drains, both sides carry the same current at low frequency. Taking the tail's wiring out of the copy brought the prompt share back to 0.38, while taking out the two new devices alone changed nothing.
+
+The compensation is not a pure integrator. The slow loop's transconductor sends about three quarters of its current through its own mirror, 13 to 21 us late over the corners, which shows at in as -0.12 nS below 5 kHz at tt. It was there before too, but a prompt share of 0.3 covered it. With the two sides alike, the fit put it into the prompt share, which then went negative.
+
+The bench's power-up aid held far_low at 0 V. far_low is the far-low detector's drain, and it sits on the detector's follower, about 0.55 V up. Held at 0 V it took the follower down with it, and a transient from that point spent well over 10 us bringing it back while the csa output drifted. The csa's step run starts from that point, so its 2000 e- pulse did not match the AC run. Fitted on it with the shares free, the sink side's share ran to zero at tt and to one at slow_cold, where the model then read 4.38% over the channel. At tt the model's own run then started with a kick of 7 mV that still moved 1.1 mV in the microsecond before the event, and its second attempt at reltol 1e-4 stopped with timestep too small, so the bench stopped. With the share held, the step fit at tt moved the charge gain by 0.7%, and the model read 1.55% over the channel.
+
+What we changed:
+
+- The csa's AC run also records the tail, the mirror's gate and the hold node. The sink side's current follows the tail and the return side's follows the mirror's gate, and the compensation follows the hold node. The fit takes the three shares on these measured shapes, with Cf and the rise, and keeps the positivity test on each and the 2% misfit bound. It then fits the tail's lag and lead and the hold node's share and lag, searches the mirror's lag, and checks the whole model's admittance against the AC response with the same bound. That left 0.36 to 0.43% at the three corners.
+- The model's reset passes its vref side through the tail's lag, with about a tenth of the tail's swing at once, and its sense side through the mirror's lag. Its compensation integrates partly at once and partly through the slow loop's mirror.
+- The block decks leave far_low free. The operating point then finds it at its own level (0.547 V at tt), also at -40 C, and the step run starts still.
+- The csa's pulse now fits only the charge gain and the mirror's lag. Even from a still start the pulse barely tells the sides apart. Freed, the sink side's share stayed at 0.54 at tt but ran from 0.60 to 0.82 at slow_cold and from 0.51 to zero at fast_hot, for at most 0.13% less misfit.
+
+The channel benches still hold far_low at 0 V through the bench fixture's power-up aid, and so does the channel run that the model bench compares with. At the trimmed codes their BGO pulse reads 0.4 to 0.8% lower than with far_low free (29.839 against 30.011 mV at tt, 29.331 against 29.458 mV at slow_cold, 29.874 against 30.100 mV at fast_hot), and at tt their output still moves 0.19 mV in the microsecond before the event against 0.001 mV. These are our own runs of the channel deck with the aid's far_low line taken out, at 29fc17a with the changes above. Against them the model reads 0.28%, 0.66% and 0.42% high.
+
 ## Results
 
-Model bench (`signoff sim signoff/nona.toml model --corner CORNER`), work tree just before the first commit of the model, with the extracted csa core and the other blocks as schematics. The runs at tt and slow_cold gave the same figures again at commit 975bff8.
+Model bench (`nice -n 19 signoff sim signoff/nona.toml model --corner CORNER`), work tree at 29fc17a with the changes of the section above, extracted csa core and the other blocks as schematics. The channel column is the bench's own channel run, which still holds far_low at 0 V.
+
+| corner | codes | model peak | channel peak | difference | model at the centre codes |
+|---|---|---|---|---|---|
+| tt | pt 6, gain 10 | 30.094 mV | 29.839 mV | +0.85% | 29.635 mV |
+| slow_cold | pt 2, gain 14 | 29.652 mV | 29.331 mV | +1.09% | 27.783 mV |
+| fast_hot | pt 13, gain 5 | 30.226 mV | 29.874 mV | +1.18% | 31.279 mV |
+
+On the schematic of the csa (`--schematic`, tt, codes pt 6, gain 9) the same work tree gives 29.651 mV against 29.220 mV, +1.48%, and 29.971 mV at the centre codes, with the tail at 0.36 us.
+
+With the planted fault gain_bits_reversed applied to a copy of that work tree, the trim procedure refuses the die (0.0815 V/fC at pt 7 lies outside its range), the agreement goes unmeasured, and the model reads 24.846 mV at the centre codes of tt, under the 27.2 mV of model_function_typical.
+
+Before the power-up path, in the work tree just before the first commit of the model, the same bench gave these figures. The runs at tt and slow_cold gave the same figures again at commit 975bff8, and the run at tt at 9912553 gave 29.442 against 29.468 mV and 29.524 mV at the centre codes.
 
 | corner | codes | model peak | channel peak | difference | model at the centre codes |
 |---|---|---|---|---|---|
@@ -36,4 +67,4 @@ Model bench (`signoff sim signoff/nona.toml model --corner CORNER`), work tree j
 | slow_cold | pt 2, gain 14 | 29.561 mV | 29.391 mV | +0.58% | 27.769 mV |
 | fast_hot | pt 13, gain 4 | 29.210 mV | 29.250 mV | -0.14% | 31.149 mV |
 
-With the planted fault gain_bits_reversed applied to a copy, the trim procedure refuses the die (0.0816 V/fC at the centre codes lies outside its range), the agreement goes unmeasured, and the model reads 24.778 mV at the centre codes of tt, under the 27.2 mV of model_function_typical.
+At that time the fault gave 24.778 mV at the centre codes of tt, with the die refused at 0.0816 V/fC.
