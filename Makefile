@@ -7,7 +7,8 @@ PYTHON ?= python3
 # the Python that has the klayout module (the machine's $PYTHON_EXE)
 PYTHON_EXE ?= python3
 
-.PHONY: sim test signoff pending gds layout layout-png crossings datasheet model code-table records
+.PHONY: sim test signoff pending gds layout layout-png crossings datasheet model code-table records \
+	overload-comparison
 
 # the csa core's extracted netlist, which every bench simulates
 LAYOUT = build/layout/csa_extracted.spice
@@ -68,9 +69,11 @@ RUN ?= build/signoff/nona
 RUN_COMMIT ?= $(shell git describe --always --dirty)
 CODE_TABLE ?= nona/code_table.csv
 MADE_BY ?= run in a work tree
+OVERLOAD_COMPARISON ?= build/overload_comparison
 datasheet:
 	$(PYTHON) datasheet/generate.py $(RUN) $(RUN_COMMIT) --made-by "$(MADE_BY)" \
-		$(if $(wildcard $(CODE_TABLE)),--code-table $(CODE_TABLE))
+		$(if $(wildcard $(CODE_TABLE)),--code-table $(CODE_TABLE)) \
+		$(if $(wildcard $(OVERLOAD_COMPARISON)/spec),--overload-comparison $(OVERLOAD_COMPARISON))
 
 # the trim procedure's code table, from 31 channel runs at tt, outside CI
 # The table depends on the channel and its benches alone, so only those make the state dirty.
@@ -95,3 +98,15 @@ records: $(LAYOUT) $(MODEL)
 	PYTHONPATH=. $(PYTHON) records/lot.py build/records_model > build/records_lot.log 2>&1; echo $$? > build/records_lot.status
 	$(PYTHON) records/report.py build/records_model $$(cat build/records_model.status) \
 		$$(cat build/records_lot.status) $$(cat build/records.commit) > doc/records.md
+
+# the overload recovery with the pull-down held off, outside CI, written to
+# doc/overload_comparison.md
+overload-comparison: $(LAYOUT)
+	@mkdir -p build
+	git describe --always --dirty > build/overload_comparison.commit
+	signoff sim records/records.toml overload_comparison --corner tt,slow_cold,fast_hot -j 2 \
+		--out build/overload_comparison > build/overload_comparison.log 2>&1; \
+		echo $$? > build/overload_comparison.status
+	$(PYTHON) records/overload_comparison.py build/overload_comparison \
+		$$(cat build/overload_comparison.status) $$(cat build/overload_comparison.commit) \
+		build/overload_comparison.log > doc/overload_comparison.md

@@ -604,21 +604,39 @@ def plot_startup(run, path, footer):
     save_figure(figure, path, footer)
 
 
-def plot_overload(run, path, footer):
-    figure, axes = start_figure()
+def overload_curves(run, comparison=None):
+    """{(corner, armed): (time, csa output from its baseline)} of the overload runs, and the corners
+    where the comparison's run wrote no curve.
+
+    The sign-off's overload bench runs with the pull-down armed, and `make overload-comparison`
+    runs it held off into its own folder. A comparison run that stopped writes no curve, which the
+    figure names instead of failing the datasheet.
+    """
+    curves, missing = {}, []
     for corner in CORNERS:
-        folder = run / "spec" / "overload" / corner
-        for number, colour, label in ((1, "tab:blue", "with the pull-down"), (2, "tab:red", "pull-down held off")):
-            time, output = columns(folder / f"overload_{number}.data", 1)
-            axes.plot((time - 5e-6) * 1e6, output * 1e3, STYLES[corner], color=colour,
-                      label=label if corner == "tt" else None)
+        curves[corner, True] = columns(run / "spec" / "overload" / corner / "overload.data", 1)
+        if comparison is not None:
+            path = comparison / "spec" / "overload_comparison" / corner / "overload.data"
+            if path.exists():
+                curves[corner, False] = columns(path, 1)
+            else:
+                missing.append(corner)
+    return curves, missing
+
+
+def plot_overload(curves, path, footer):
+    figure, axes = start_figure()
+    for (corner, armed), (time, output) in curves.items():
+        colour, label = ("tab:blue", "with the pull-down") if armed else ("tab:red", "pull-down held off")
+        axes.plot((time - 5e-6) * 1e6, output * 1e3, STYLES[corner], color=colour,
+                  label=label if corner == "tt" else None)
     for corner in CORNERS:
         axes.plot([], [], STYLES[corner], color="0.3", label=corner)
     axes.set_xscale("symlog", linthresh=10)
     axes.set_xlabel("time after the charge (us)")
     axes.set_ylabel("csa output from its baseline (mV)")
     axes.set_title("Recovery from 800000 e-, a hundred times full scale")
-    axes.legend(ncol=2, loc="lower right", frameon=False)
+    axes.legend(ncol=2, loc="upper left", frameon=False)
     save_figure(figure, path, footer)
 
 
@@ -723,6 +741,8 @@ def main(arguments=None):
                         help="how the run was made, for the datasheet's text")
     parser.add_argument("--code-table", type=pathlib.Path,
                         help="gain and peaking of every code at tt (nona/code_table.csv)")
+    parser.add_argument("--overload-comparison", type=pathlib.Path,
+                        help="folder of make overload-comparison, the overload runs with the pull-down held off")
     parser.add_argument("--core-run", type=pathlib.Path,
                         help="folder of the same run's signoff/csa.toml (default: csa beside the run)")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "datasheet.md")
@@ -753,7 +773,11 @@ def main(arguments=None):
     plot_codes(code_table, ranges, "pt", options.figures / "pt_code.png", footer + f", {table_note}trim bench")
     plot_codes(code_table, ranges, "gain", options.figures / "gain_code.png", footer + f", {table_note}trim bench")
     plot_startup(run, options.figures / "startup.png", footer + ", startup bench")
-    plot_overload(run, options.figures / "overload.png", footer + ", overload bench")
+    curves, missing = overload_curves(run, options.overload_comparison)
+    overload_note = ", pull-down held off from make overload-comparison" if options.overload_comparison else ""
+    if missing:
+        overload_note += f" (no curve at {', '.join(missing)})"
+    plot_overload(curves, options.figures / "overload.png", footer + ", overload bench" + overload_note)
 
     figures_folder = options.figures.resolve().relative_to(options.out.resolve().parent)
     heights = {corner: {charge: found[corner][charge][2] * 1e3 for charge in PULSE_CHARGES} for corner in CORNERS}

@@ -130,3 +130,41 @@ def test_garbled_waveform_fails(tmp_path):
     reversed_time = "".join(f"{(20 - i) * 1e-7} 1.95\n" for i in range(20))
     with pytest.raises(DatasheetError):
         generate.waveform(write(tmp_path, "reversed.data", reversed_time))
+
+
+def overload_data(folder):
+    return write(folder, "overload.data", "".join(f"{i * 1e-6} {-0.5 * 0.9 ** i}\n" for i in range(20)))
+
+
+def test_overload_curves_of_both_runs(tmp_path):
+    for corner in CORNERS:
+        overload_data(tmp_path / "run" / "spec" / "overload" / corner)
+        overload_data(tmp_path / "held" / "spec" / "overload_comparison" / corner)
+    curves, missing = generate.overload_curves(tmp_path / "run", tmp_path / "held")
+    assert sorted(curves) == sorted((corner, armed) for corner in CORNERS for armed in (True, False))
+    assert missing == []
+    assert curves["tt", False][1][0] == pytest.approx(-0.5)
+    curves, missing = generate.overload_curves(tmp_path / "run")
+    assert sorted(curves) == sorted((corner, True) for corner in CORNERS) and missing == []
+
+
+def test_stopped_comparison_run_is_named(tmp_path):
+    for corner in CORNERS:
+        overload_data(tmp_path / "run" / "spec" / "overload" / corner)
+    overload_data(tmp_path / "held" / "spec" / "overload_comparison" / "tt")
+    curves, missing = generate.overload_curves(tmp_path / "run", tmp_path / "held")
+    assert ("tt", False) in curves and missing == ["slow_cold", "fast_hot"]
+
+
+def test_missing_overload_curve_fails(tmp_path):
+    overload_data(tmp_path / "run" / "spec" / "overload" / "tt")
+    with pytest.raises(DatasheetError):
+        generate.overload_curves(tmp_path / "run")
+
+
+def test_garbled_comparison_curve_fails(tmp_path):
+    for corner in CORNERS:
+        overload_data(tmp_path / "run" / "spec" / "overload" / corner)
+        write(tmp_path / "held" / "spec" / "overload_comparison" / corner, "overload.data", "0 x\n")
+    with pytest.raises(DatasheetError):
+        generate.overload_curves(tmp_path / "run", tmp_path / "held")

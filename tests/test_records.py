@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "records"))
 
 import lot  # noqa: E402
+import overload_comparison  # noqa: E402
 import report  # noqa: E402
 from testbench import model  # noqa: E402
 
@@ -61,3 +62,31 @@ def test_missing_parameters_stop_the_lot(tmp_path):
 def test_report_lists_a_corner_that_did_not_run(tmp_path):
     record = report.corner_records(tmp_path, "tt")
     assert record == {"failure": "the bench did not run"}
+
+
+def overload_run(tmp_path, logs):
+    for corner, text in logs.items():
+        folder = tmp_path / "spec" / "overload_comparison" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    return tmp_path
+
+
+def test_overload_comparison_names_each_corner(tmp_path):
+    run = overload_run(tmp_path, {
+        "tt": "Circuit: nona\nrecovery_without_pulldown_us = 2310.5\n",
+        "slow_cold": "the transient starts with vcomp at 0.0147 V, -474.9 mV from the checked point\n"
+                     "no recovery_without_pulldown_us: the transient does not start from the checked operating point\n",
+    })
+    log = tmp_path / "sim.log"
+    log.write_text("overload_comparison slow_cold: recovery_without_pulldown_us missing\n")
+    text = overload_comparison.report(run, "1", "abc1234", log)
+    assert "| tt | tt, 3.3 V, 27 C | 2310 us |" in text
+    assert "vcomp at 0.0147 V" in text and "| slow_cold | ss, wcs, 2.7 V, -40 C | no figure |" in text
+    assert "recovery_without_pulldown_us missing" in text
+    assert "| fast_hot | ff, bcs, 3.6 V, 85 C | no figure | the bench did not run |" in text
+
+
+def test_overload_comparison_silent_run_is_no_figure(tmp_path):
+    run = overload_run(tmp_path, {"tt": "Circuit: nona\n"})
+    assert overload_comparison.corner_result(run, "tt") == (None, ["the run printed no figure and no message"])

@@ -26,7 +26,7 @@ make sim BENCH=pulse     # the channel's 2000 e- pulse at the typical corner
 make test                # the trim procedure's and the measurements' tests
 ```
 
-`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does. After a whole run, `make datasheet RUN=build/signoff/nona RUN_COMMIT=COMMIT` writes `doc/datasheet.md` and its curves from that run and the code table (it needs matplotlib, which CI doesn't install). `make crossings` runs the block benches at the specification's crossings and writes `doc/crossings.md`. `make records` runs the long records on the model and writes `doc/records.md`, and `make code-table` regenerates the trim procedure's code table. CI runs none of these.
+`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does. After a whole run, `make datasheet RUN=build/signoff/nona RUN_COMMIT=COMMIT` writes `doc/datasheet.md` and its curves from that run and the code table (it needs matplotlib, which CI doesn't install). `make crossings` runs the block benches at the specification's crossings and writes `doc/crossings.md`. `make records` runs the long records on the model and writes `doc/records.md`, `make overload-comparison` runs the overload bench with the pull-down held off and writes `doc/overload_comparison.md`, and `make code-table` regenerates the trim procedure's code table. CI runs none of these.
 
 ## What the project needs
 
@@ -56,7 +56,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures of the power-up rows (startup and the rows after it) come from the run folders of the fresh-clone `.ci/run` at commit 56e91b2 with an empty HOME, which was still running its overload and mismatch runs when we wrote this, so its verdict and CI time are not in yet; the overload figures are from `signoff sim` runs before it, as marked. The other rows' figures come from the fresh-clone CI run at commit 68544ac, before the power-up path, and have not been read again from the new run. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures of the power-up rows (startup and the rows after it) come from the run folders of the fresh-clone `.ci/run` at commit 56e91b2 with an empty HOME, which was still running its overload and mismatch runs when we wrote this, so its verdict and CI time are not in yet; the overload figures are from `signoff sim` runs of the one-transient overload bench after it, as marked. The other rows' figures come from the fresh-clone CI run at commit 68544ac, before the power-up path, and have not been read again from the new run. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
@@ -79,7 +79,7 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | startup_hot (ours) | at most 300 us | 43.5 us | fast_hot, 85 C | met | extracted core |
 | startup_hot_pulldown (ours) | at most 1 | 1 | fast_hot, 85 C | met | extracted core |
 | reset_boosted_margin (ours) | at least 45 deg | 46.6 deg worst (fast_hot, 20 pF), 71.0 deg best | all, 2 to 20 pF | met | extracted core |
-| overload_recovery (ours) | at most 200 us | 1.0 to 2.4 ms with the pull-down, 0.6 to 2.3 ms without (schematic, before the CI run) | all three | unmet, pending | extracted core |
+| overload_recovery (ours) | at most 200 us | 2.28 ms at tt, 3.27 ms at slow_cold, 1.05 ms at fast_hot, with the pull-down armed (`signoff sim`, work tree over 29fc17a) | all three | unmet, pending | extracted core |
 | supply_current | at most 0.6 mA | 0.514 mA | tt | met | extracted core |
 | model_agreement | at most 3% | 0.09 to 0.59% | all three | met | model against extracted core |
 | model_function_typical (ours) | 27.2 to 33.2 mV | 29.52 mV | tt | met | model |
@@ -189,7 +189,7 @@ With the generated table, the trim bench (`signoff sim signoff/nona.toml trim`, 
 | `testbench/` | the command benches' deck builder and measurements, and the model's parameter extraction |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration and report script of `make crossings`, which CI does not run |
-| `records/` | the configuration and generators of `make code-table` and `make records`, which CI does not run |
+| `records/` | the configuration and generators of `make code-table`, `make records` and `make overload-comparison`, which CI does not run |
 | `datasheet/` | the datasheet's template and its generator, `make datasheet`, which CI does not run |
 | `tests/` | tests, their cases and the planted faults |
-| `doc/` | the datasheet and its curves, design review, the crossings report, the layout's picture and the notes on each design failure |
+| `doc/` | the datasheet and its curves, design review, the crossings report, the overload comparison, the layout's picture and the notes on each design failure |
