@@ -65,8 +65,10 @@ Baid vref in I={gm}*{edge}*(ln(1 + exp((v(amp) - v(vref) - {window})/{edge}))
 * at -40 C. This holds the power-up path's logic nets and its two currents at the levels where
 * the channel's own gates hold them at its operating point, so it carries pA there and leaves
 * that point the transistors' alone. It drops out 1 ns into a transient, like the operating-point
-* aid. far_low, near, high_low and running are nets inside the csa.
-.subckt power_up_aid hold early boost powerup ireplica ipowerup far_low near high_low running vdd
+* aid. near, high_low and running are nets inside the csa. The far-low detector's drain is left
+* free, since it sits about 0.55 V up on its follower, and held at 0 V it took the follower down,
+* which then spent over 10 us returning while the csa output drifted.
+.subckt power_up_aid hold early boost powerup ireplica ipowerup near high_low running vdd
 + g=1m
 Vgate gate 0 PWL(0 1 1n 0)
 Bhold hold 0 I={g}*v(hold)*v(gate)
@@ -75,7 +77,6 @@ Bboost boost 0 I={g}*v(boost)*v(gate)
 Bpowerup powerup 0 I={g}*v(powerup)*v(gate)
 Breplica ireplica 0 I={g}*v(ireplica)*v(gate)
 Bcurrent ipowerup 0 I={g}*v(ipowerup)*v(gate)
-Bfar far_low 0 I={g}*v(far_low)*v(gate)
 Bnear vdd near I={g}*(v(vdd) - v(near))*v(gate)
 Bhigh vdd high_low I={g}*(v(vdd) - v(high_low))*v(gate)
 Brunning vdd running I={g}*(v(vdd) - v(running))*v(gate)

@@ -20,7 +20,7 @@ Xdetector in vdd detector cdet={cdet}
 Cload out 0 10p
 Xaid in amp vref operating_point_aid gm={aid_gm}
 Xpower_up_aid xchannel.hold xchannel.early xchannel.boost xchannel.powerup xchannel.ireplica
-+ xchannel.ipowerup xchannel.xcsa.far_low xchannel.xcsa.near xchannel.xcsa.high_low
++ xchannel.ipowerup xchannel.xcsa.near xchannel.xcsa.high_low
 + xchannel.xcsa.running vdd power_up_aid g={power_up_g}
 
 * preamplifier loop between the csa output and Cf, reset loop between the csa output and the

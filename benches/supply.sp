@@ -14,7 +14,7 @@ Rtest test 0 50
 Cload out 0 10p
 Xaid in xdut.amp vref operating_point_aid gm={aid_gm}
 Xpower_up_aid xdut.xchannel.hold xdut.xchannel.early xdut.xchannel.boost xdut.xchannel.powerup
-+ xdut.xchannel.ireplica xdut.xchannel.ipowerup xdut.xchannel.xcsa.far_low xdut.xchannel.xcsa.near
++ xdut.xchannel.ireplica xdut.xchannel.ipowerup xdut.xchannel.xcsa.near
 + xdut.xchannel.xcsa.high_low xdut.xchannel.xcsa.running vdd power_up_aid
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 

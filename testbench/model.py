@@ -103,25 +103,16 @@ class Parameters:
 # block decks
 
 def power_up_aid(channel, csa):
-    """The bench's power-up aid on the power-up nets of the channel at `channel` and its csa at `csa`,
-    with far_low left to the circuit.
-
-    far_low is the far-low detector's drain, which sits on the detector's follower, about 0.55 V
-    up, not at 0 V. Held at 0 V it took the follower down with it, and a transient from that point
-    spent well over 10 us bringing it back. Meanwhile the csa output drifted, and the csa's pulse
-    read a reset that did not match its AC run. Left free, the operating point has far_low at its
-    own level, and the aid's far_low pin goes to a resistor.
-    """
+    """The bench's power-up aid on the power-up nets of the channel at `channel` and its csa at `csa`."""
     return (f"Xpower_up_aid {channel}hold {channel}early {channel}boost {channel}powerup {channel}ireplica "
-            f"{channel}ipowerup aid_far_low {csa}near {csa}high_low\n+ {csa}running vdd power_up_aid\n"
-            f"Raid_far_low aid_far_low 0 1meg")
+            f"{channel}ipowerup {csa}near {csa}high_low\n+ {csa}running vdd power_up_aid")
 
 
 def codes_line(pt, gain):
     return f"Xcodes pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 codes pt={pt} gain={gain}"
 
 
-def csa_deck(header, netlist, pt, gain):
+def csa_deck(header, netlist, pt, gain, nodesets=""):
     """The csa in its place in the channel, so that its buffer drives the shaper, with a test current into in.
 
     Besides the csa output and buf, the run records the reset pair's tail, the gate of its
@@ -145,6 +136,7 @@ Xaid in xdut.amp vref operating_point_aid gm={{aid_gm}}
 {power_up_aid('xdut.xchannel.', 'xdut.xchannel.xcsa.')}
 .param aid_gm=300n
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
+{nodesets}
 
 .control
 set num_threads=1
@@ -717,7 +709,8 @@ def parameters(corner, header, codes):
     csa = {}
     for pt, gain in codes:
         name = f"model_csa_pt{pt}_gain{gain}"
-        log = spice.run(csa_deck(header, corner.netlist, pt, gain), folder, name)
+        deck = csa_deck(header, corner.netlist, pt, gain, spice.operating_point(corner, header))
+        log = spice.run(deck, folder, name)
         offset = result(log, "offset")
         if not abs(offset) < spice.AID_WINDOW:
             raise spice.SimulationError(f"{name}: the csa output sits {offset * 1e3:.1f} mV from vref")

@@ -59,7 +59,7 @@ class Corner:
 
 # the power-up aid on the channel's power-up nets, beside the operating-point aid
 POWER_UP_AID = """Xpower_up_aid xdut.xchannel.hold xdut.xchannel.early xdut.xchannel.boost xdut.xchannel.powerup
-+ xdut.xchannel.ireplica xdut.xchannel.ipowerup xdut.xchannel.xcsa.far_low xdut.xchannel.xcsa.near
++ xdut.xchannel.ireplica xdut.xchannel.ipowerup xdut.xchannel.xcsa.near
 + xdut.xchannel.xcsa.high_low xdut.xchannel.xcsa.running vdd power_up_aid"""
 
 OPERATING_POINT = f"""* operating point

@@ -170,8 +170,15 @@ def test_block_decks_leave_far_low_to_the_circuit():
     # held at 0 V, far_low pulled the far-low detector's follower down with it
     for deck in (model.csa_deck("* header", "netlist", 6, 10), model.step_deck("* header", "netlist", 6)):
         aid = [line for line in deck.splitlines() if "power_up_aid" in line or line.startswith("+ ")]
-        assert aid and not any("far_low" in word and word != "aid_far_low" for line in aid for word in line.split())
-        assert "Raid_far_low aid_far_low 0" in deck
+        assert aid and not any("far_low" in line for line in aid)
+
+
+def test_fixture_aid_leaves_far_low_to_the_circuit():
+    fixture = (spice.ROOT / "benches" / "fixture.spice").read_text()
+    start = fixture.index(".subckt power_up_aid")
+    aid = fixture[start:fixture.index(".ends power_up_aid")]
+    assert "far_low" not in aid
+    assert "far_low" not in spice.POWER_UP_AID
 
 
 def test_csa_deck_records_the_nodes_the_fit_reads():
