@@ -70,7 +70,7 @@ ac dec 20 100 100meg
 wrdata supply.data mag(v(out))"""
     stimulus = "Vnoiseinput noiseinput 0 dc 0 ac 1\nRnoiseinput noiseinput 0 1 noisy=0"
     deck = spice.channel_deck(header, corner.netlist, codes.pt, codes.gain, stimulus, analysis, rshot=rshot,
-                              nodesets=spice.operating_point(corner, header))
+                              nodesets=spice.operating_point(corner, header, codes.pt, codes.gain))
     log = spice.run(deck, corner.folder, "noise")
     results = dict(re.findall(r"^result (\S+) (\S+)$", log, re.M))
     try:

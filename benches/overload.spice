@@ -35,6 +35,13 @@ Xpower_up_aid xdut.xchannel.hold xdut.xchannel.early xdut.xchannel.boost xdut.xc
 + xdut.xchannel.xcsa.high_low xdut.xchannel.xcsa.running vdd power_up_aid
 Xdut in test out vref pt0 pt1 pt2 pt3 gain0 gain1 gain2 gain3 vdd 0 nona
 
+* step marks around the pulse
+* Its edges are breakpoints every 100 ns from 3 to 60 us, which hold the step there to what the
+* whole run once took. After them the run takes up to 1 us, which alone stopped at vref near the
+* pulse, and 2 us stopped at 462 us at slow_cold.
+Vmarks marks 0 PULSE(0 1 3u 1n 1n 99n 200n 285)
+Rmarks marks 0 1k
+
 * tolerances of the operating point and the transient
 * They stand in the netlist, where the ladder's reset keeps them, so that the ladder's op and the
 * transient's own point are solved under the same options. The transient needs the tighter
@@ -78,7 +85,7 @@ set window = 0.5m
 * step stopped with timestep too small just before the pulse at slow_cold.
 save v(xdut.amp) v(vref) v(in) v(xdut.xchannel.xcsa.vcomp) v(xdut.xchannel.hold)
 + v(xdut.xchannel.xcsa.pulldiode) v(threshold)
-tran 50n $run_end 0 100n
+tran 50n $run_end 0 1u
 
 * run reached its end
 let samples = length(time)

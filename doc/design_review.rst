@@ -223,3 +223,51 @@ the five after it on the way to the start-up row.
      - About 5 nA pull it down early in the interval, and its diode now runs at four times the
        slow-loop tail's current in 1 um fingers, so it settles before the hand-over.
      - ``startup`` bench, handover_sdiode_mv.
+
+Fifth review
+------------
+
+A fresh reviewer read the built power-up path (29fc17a) against the netlists and the runs of a
+fresh-clone CI run, and a second one read the revised plan. Two of their cases concern the benches
+and the sign-off rather than the circuit, and they are built. The others (R18 to R20 and R23 to
+R26) concern the start-up and overload paths of the channel and stay open until those are
+mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix built
+     - Covering run
+   * - R21
+     - The overload bench's transient solved its own operating point under KLU and other
+       tolerances than the ladder's ``op``, fell back to ngspice's transient operating point and
+       started as after a power-up (csa output 1.70 V, vcomp 15 mV, ``in`` at vdd at tt), so no
+       corner gave a figure.
+     - high (bench)
+     - The options stand in the netlist and nothing lies between the ladder's ``op`` and the
+       transient, so the transient starts from the checked point. Its first point is checked
+       against it, and a miss names the quantity and its value. The pulse, self-test, supply
+       and reset offset benches run their one transient as the ladder's own analysis and judge
+       its first point. The power-up aid no longer holds the far-low detector's drain at 0 V,
+       0.55 V under its own level, from where it drifted for over 10 us.
+     - ``overload`` bench at every corner (overload_recovery).
+   * - R22
+     - The fresh-clone CI run of 29fc17a took 5767 s against an aim of 30 minutes. The loop
+       bench solved nine operating points a run by gmin stepping, every pulse run two, and runs
+       that no row judges were part of the sign-off.
+     - high (process)
+     - The command benches solve the channel's operating point once for each supply,
+       temperature and pair of codes of a run and give it to their later decks as .nodeset
+       lines. The loop bench is a command bench that does so for its normal and boosted points
+       and switches its probes with ``alter``. The tester's two readings at a corner are taken
+       once a sign-off and shared by every run there. Pulse runs take 20 ns steps at most, the
+       csa's leakage runs 20 ns, and the overload run 100 ns around the pulse and 1 us after
+       it. The code-range ends moved to ``make code-ranges``, the overload run without the
+       pull-down to ``make overload-comparison``, and each configuration's csa bench runs only
+       the leakages its rows read. Both configurations run at once. No row, corner,
+       temperature or sample was dropped.
+     - ``.ci/run`` prints its wall time and the sum of the run times.

@@ -12,6 +12,8 @@ module nona(in, out, vref, vdd, vss);
     // buffer output, the input string's taps, summing node, shaper output, follower
     electrical buffered, string0, middle1, string1, middle2, string2, middle3, string3, middle4;
     electrical summing, shaped, followed;
+    // virtual ground
+    branch (in, vdd) virtual_ground;
 
     // csa
     parameter real csa_gain = 18.6e12 from (0:inf);         // V/C at the csa output
@@ -43,20 +45,23 @@ module nona(in, out, vref, vdd, vss);
     parameter real follower_time = 20e-9 from (0:inf);
     parameter real baseline = 0.75;                         // out above vref
 
-    real feedback_capacitance, reset_conductance, reset_limit, pulled, sunk;
+    real charge_time, feedback_capacitance, reset_conductance, reset_limit, pulled, sunk;
     real input_current, reset_current, compensation_current;
     real input_capacitance, half_section, section_substrate, buffer_resistance;
     real feedback_resistance, transconductance;
-    real state_conductance, input_conductance, shaper_capacitance;
+    real state_conductance, shaper_capacitance;
 
     analog begin
         // The states are node voltages of millivolts. Their equations run at a high admittance
         // (1 S, and 1 uF for Cf2), because at the real Cf2 the charges sit near the simulator's
-        // charge tolerance and its time step control stops watching them. Cf keeps its real
-        // value, so the input current stays a real current.
+        // charge tolerance and its time step control stops watching them. The charge on Cf is
+        // scaled the same way, through charge_time. At its real admittance (Cf over the time
+        // step) its column held 1 S from the csa's equation, the solver's pivot left the
+        // diagonal once the step passed some 50 ps, and at some fitted parameters the run
+        // crawled at 10 ps steps with a flat output.
         state_conductance = 1;
         shaper_capacitance = 1e-6;
-        input_conductance = 1;
+        charge_time = 1e-6;
 
         // csa figures
         feedback_capacitance = 1 / csa_gain;
@@ -64,8 +69,10 @@ module nona(in, out, vref, vdd, vss);
         reset_limit = reset_conductance * reset_range;
 
         // virtual ground at in
-        input_current = input_conductance * (V(in, vdd) + input_level);
-        I(in, vdd) <+ input_current;
+        // A source, not a 1 S conductance, so that the solver's tolerance on the voltage of in,
+        // which sits near vdd, never becomes a current into Cf.
+        V(virtual_ground) <+ -input_level;
+        input_current = I(virtual_ground);
 
         // reset pair, the vref side after its tail node and the sense side through the mirror
         pulled = tanh(V(csa) / reset_range);
@@ -81,8 +88,8 @@ module nona(in, out, vref, vdd, vss);
         compensation_current = reset_conductance * V(compensation);
 
         // charge into Cf
-        I(charge) <+ feedback_capacitance * ddt(V(charge)) + input_current + reset_current
-            + compensation_current;
+        I(charge) <+ state_conductance * charge_time * (ddt(V(charge))
+            + (input_current + reset_current + compensation_current) / feedback_capacitance);
 
         // csa rise
         I(csa) <+ state_conductance * (V(csa) - V(charge) + rise_time * ddt(V(csa)));

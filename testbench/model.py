@@ -709,7 +709,7 @@ def parameters(corner, header, codes):
     csa = {}
     for pt, gain in codes:
         name = f"model_csa_pt{pt}_gain{gain}"
-        deck = csa_deck(header, corner.netlist, pt, gain, spice.operating_point(corner, header))
+        deck = csa_deck(header, corner.netlist, pt, gain, spice.operating_point(corner, header, pt, gain))
         log = spice.run(deck, folder, name)
         offset = result(log, "offset")
         if not abs(offset) < spice.AID_WINDOW:
@@ -763,10 +763,8 @@ def parameters(corner, header, codes):
 # the model's own runs
 
 # integration settings, tried in turn
-# The in node sits near vdd, so the reltol of its voltage, through the model's 1 S virtual
-# ground, becomes a current into Cf. At default reltol a few runs start with a kick of up to
-# 170 mV that is still decaying at the event. The tighter reltol removes it, but stops the
-# tester's step with timestep too small at some codes, so it is the second attempt.
+# The second is for a run whose output still moves before the event. Since the model's virtual
+# ground became a source, no run has needed it.
 INTEGRATION = ("method=gear", "method=gear reltol=1e-4")
 
 
@@ -824,6 +822,16 @@ def model_pulse(parameters, charge_e, corner, folder=None, kind="scintillator"):
         if len(early) < 5 or len(late) < 5:
             raise spice.SimulationError(f"{run_name}: too few points before the event")
         drift = late.mean() - early.mean()
+        # no response
+        # A run that crawled at 10 ps steps once came back flat, and its peak was then taken as
+        # a figure. A quarter of the CR-RC peak of the csa's step is far under any real one.
+        expected = (parameters.csa_gain * charge_e * spice.ELECTRON_CHARGE * parameters.shaper_gain
+                    / math.e)
+        response = voltage[time >= spice.EVENT_TIME].max() - late.mean()
+        if response < expected / 4:
+            faults.append(f"{integration}: the output rises {response * 1e3:.3f} mV on the pulse, "
+                          f"against some {expected * 1e3:.1f} mV")
+            continue
         if abs(drift) <= spice.BASELINE_DRIFT:
             return time, voltage
         faults.append(f"{integration}: the output moves {drift * 1e3:.2f} mV in the microsecond before the event")

@@ -1,5 +1,9 @@
 """Channel decks for the command testbenches, run through ngspice at a sign-off corner."""
 
+import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import os
 import pathlib
@@ -121,11 +125,13 @@ def run(deck, folder, name):
     return text
 
 
-# operating point, solved once a run for each condition
+# operating point, solved once a run for each condition and pair of codes
 # ngspice solves a new operating point for every analysis, and on the channel each one takes
-# dynamic gmin stepping, most of a pulse run's time. The first deck at a supply and temperature
-# solves it through the ladder and writes its node voltages, and every later deck of the run
-# gets them as .nodeset lines, from which Newton reaches the same point in a few iterations.
+# dynamic gmin stepping, most of a pulse run's time. The first deck at a supply, temperature and
+# pair of codes solves it through the ladder and writes its node voltages, and every later deck
+# of the run there gets them as .nodeset lines, from which Newton reaches the same point in a few
+# iterations. A point at other codes is no help: the pt code moves the reset tail, and from the
+# centre codes' point Newton fell back to gmin stepping at most other codes.
 CHANNEL_NODES = ("xdut", "in", "out")
 DUMP = "set numdgt=12\nprint all > {table}"
 
@@ -184,15 +190,15 @@ def solve_nodesets(deck, folder, name, nodes):
 SOLVING = threading.Lock()
 
 
-def operating_point(corner, header):
-    """The .include line of the channel's nodesets at the header's condition, solved on first use
-    at the centre codes."""
-    name = f"operating_point_{condition(header)}"
+def operating_point(corner, header, pt=8, gain=8):
+    """The .include line of the channel's nodesets at the header's condition and these codes,
+    solved on first use."""
+    name = f"operating_point_{condition(header)}_pt{pt}_gain{gain}"
     path = corner.folder / f"{name}.nodesets"
     with SOLVING:
         if path.exists():
             return f".include {path}"
-        deck = channel_deck(header, corner.netlist, 8, 8, "", DUMP.format(table=f"{name}.op"))
+        deck = channel_deck(header, corner.netlist, pt, gain, "", DUMP.format(table=f"{name}.op"))
         return solve_nodesets(deck, corner.folder, name, CHANNEL_NODES)
 
 
@@ -223,7 +229,7 @@ let offset = v(xdut.amp)[0] - v(vref)[0]
 echo "result offset $&offset"
 wrdata {table} v(out)"""
     deck = channel_deck(header, corner.netlist, pt, gain, stimulus, analysis,
-                        nodesets=operating_point(corner, header))
+                        nodesets=operating_point(corner, header, pt, gain))
     log = run(deck, corner.folder, name)
     time, voltage = read_table(corner.folder / table)
     check_operating_point(log, time, voltage, name)
@@ -268,6 +274,28 @@ def height(time, voltage):
     return pulse_height(time, voltage, EVENT_TIME, EVENT_WINDOW - 0.5e-6)
 
 
+# tester trim, shared by the runs of one sign-off
+# The tester trims at 27 C and 3.3 V, so every temperature and supply of a corner, and every
+# bench there, gets the same two readings. The first run to need them takes them and writes them
+# beside its folder's bench folders, and the others read them. Their key holds every input of the
+# tester's decks: the header at the tester's condition, the cells, the channel, the fixture, the
+# ladder, the trim procedure and the charge.
+TESTER_INPUTS = ("cells/nona.spice", "benches/fixture.spice", "benches/operating_point.control",
+                 "nona/trim.py", "testbench/spice.py")
+
+
+def tester_key(corner, header, charge_e):
+    digest = hashlib.sha256()
+    settings = [line for line in header.splitlines() if not line.lstrip().startswith("*")]
+    digest.update("\n".join(settings).encode())
+    digest.update(corner.netlist.read_bytes())
+    for name in TESTER_INPUTS:
+        digest.update(str(ROOT / name).encode())
+        digest.update((ROOT / name).read_bytes())
+    digest.update(f"{charge_e:g}".encode())
+    return digest.hexdigest()[:20]
+
+
 def tester_trim(corner, charge_e=2000):
     """Trim as the tester does, at 27 C and 3.3 V, at this corner's process and mismatch.
 
@@ -277,6 +305,27 @@ def tester_trim(corner, charge_e=2000):
     from nona import trim
 
     header = corner.header_at(temp=27, vdd=3.3)
+    shared = corner.folder.parent.parent / "tester_trim"
+    shared.mkdir(parents=True, exist_ok=True)
+    key = tester_key(corner, header, charge_e)
+    path = shared / f"{key}.json"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            taken = json.loads(path.read_text())
+            print(f"tester readings from the run in {taken['folder']}")
+            centre = trim.Reading(**taken["centre"])
+            second = trim.Reading(**taken["second"])
+            return centre, second, trim.solve(centre, second)
+        centre, second = tester_readings(corner, header, charge_e)
+        path.write_text(json.dumps({"folder": str(corner.folder), "centre": dataclasses.asdict(centre),
+                                    "second": dataclasses.asdict(second)}))
+    return centre, second, trim.solve(centre, second)
+
+
+def tester_readings(corner, header, charge_e):
+    """The tester's readings at the centre codes and at the pt code they give."""
+    from nona import trim
 
     def reading(pt, name):
         time, voltage = pulse(corner, header, pt, trim.CENTRE, charge_e, "calibration", name)
@@ -288,4 +337,4 @@ def tester_trim(corner, charge_e=2000):
     centre = reading(trim.CENTRE, "tester")
     pt = trim.solve_peaking(centre).pt
     second = centre if pt == trim.CENTRE else reading(pt, "tester_pt")
-    return centre, second, trim.solve(centre, second)
+    return centre, second

@@ -54,3 +54,35 @@ def test_condition_names_temperature_and_supply():
 def test_condition_needs_both():
     with pytest.raises(spice.SimulationError):
         spice.condition("* run\n.param vdd=2.7\n")
+
+
+class TesterCorner:
+    def __init__(self, netlist):
+        self.netlist = netlist
+
+
+HEADER = "* tt temp=85\n.lib models.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=3.3\n"
+
+
+def test_tester_key_ignores_the_header_comment(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt csa in out\n.ends\n")
+    corner = TesterCorner(netlist)
+    other = HEADER.replace("* tt temp=85", "* tt")
+    assert spice.tester_key(corner, HEADER, 2000) == spice.tester_key(corner, other, 2000)
+
+
+@pytest.mark.parametrize("change", ["netlist", "seed", "charge"])
+def test_tester_key_follows_each_input(tmp_path, change):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt csa in out\n.ends\n")
+    corner = TesterCorner(netlist)
+    key = spice.tester_key(corner, HEADER, 2000)
+    header, charge = HEADER, 2000
+    if change == "netlist":
+        netlist.write_text(".subckt csa in out vdd\n.ends\n")
+    elif change == "seed":
+        header = HEADER.replace("seed=1", "seed=2")
+    else:
+        charge = 4000
+    assert spice.tester_key(corner, header, charge) != key

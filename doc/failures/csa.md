@@ -57,3 +57,20 @@ The fast-charge comparators across the two gate filters also broke the operating
 ## Noise from the bias network
 
 The first enc run at tt gave 421 e- (enc bench, tt, 27 C), over the 300 e- limit. The noise summary put two thirds of the output noise in the bias block and most of the rest in the csa's own bias branches (the cascode replica, its resistors and the reference diode). Only the bleed and load gates were filtered, while the PMOS cascode gate and the buffer's current source took the bias noise straight. Noise on the cascode gate moves the input transistor's drain, and noise in the buffer's current adds directly to the shaper's input. We put both gates behind 1 MOhm and 9 pF (18 kHz). The enc bench then gave 189 e- at 27 C and 246 e- at 85 C at tt, which meets the limit and the 200 e- stretch row at tt.
+
+## Bench time and the order of its cases
+
+The csa bench ran its three leakages one after another in one deck, each with a 2 ns print step and so a 2 ns largest step, which took 418 to 503 s a corner (the fresh-clone run of 29fc17a, extracted core) in each of the two configurations, though the channel's rows read only the decay at 31 pA and 1 nA and the core's row only the step at 200 pA. The deck is now split: `csa_decay.sp` runs 31 pA and 1 nA for the channel, `csa_step.sp` runs 200 pA for the core, and `csa.sp` all three for `make crossings`. The decay-only cases end at 95 us, before the 8000 e- step.
+
+Run alone, the 1 nA case at tt read 9.364 us after the 31 pA case, against 9.334 us after the 200 pA case in the old deck. The `.ic` values that seed the dc sweep were still those the previous case had left, so each case now resets them to their starting guesses, and the 1 nA case then read 9.334 us again.
+
+A 20 ns largest step brought each run to 17 to 19 s (core) with the step within 0.1% of the 2 ns runs (5.91, 5.43 and 6.47 mV against 5.907, 5.426 and 6.468 mV). The decay figures move more, and not in one direction with the step, which we read as the measurement's own sensitivity to the time points near its 50% and 20% crossings. `signoff sim`, extracted core, work tree over 9f11f9e:
+
+| step | tt, 31 pA | tt, 1 nA | slow_cold, 1 nA | fast_hot, 31 pA | fast_hot, 1 nA |
+|---|---|---|---|---|---|
+| 2 ns (before) | 9.996 us | 9.334 us | 8.091 us | 10.373 us | 9.810 us |
+| 5 ns | 9.971 us | 9.505 us | | | |
+| 10 ns | 10.027 us | 9.409 us | 8.069 us | 10.496 us | 9.856 us |
+| 20 ns (now) | 9.818 us | 9.279 us | 8.124 us | 10.446 us | 9.845 us |
+
+The slow corner's 1 nA decay, nearest its 8 us floor, stays over it at every step.

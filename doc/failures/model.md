@@ -45,9 +45,25 @@ What we changed:
 
 The channel benches still hold far_low at 0 V through the bench fixture's power-up aid, and so does the channel run that the model bench compares with. At the trimmed codes their BGO pulse reads 0.4 to 0.8% lower than with far_low free (29.839 against 30.011 mV at tt, 29.331 against 29.458 mV at slow_cold, 29.874 against 30.100 mV at fast_hot), and at tt their output still moves 0.19 mV in the microsecond before the event against 0.001 mV. These are our own runs of the channel deck with the aid's far_low line taken out, at 29fc17a with the changes above. Against them the model reads 0.28%, 0.66% and 0.42% high.
 
+## Flat run at fast_hot
+
+In the trial sign-off of the work tree over 9304606 the model bench took 12 minutes at fast_hot, and its run at the centre codes came back with a flat output. That run crawled at 10 ps steps from the first point on: 2,057,140 points for 12 us and 7.5 minutes. The same deck with any one of reset_time, input_level or compensation_time moved to its tt value ran in under a second, and so did reset_time at 9.5 or 10 us against the fitted 9.84 us, so it was no property of the circuit. ngspice's tolerances, the integration method and itl4 changed nothing: over 0.2 us it always made 45712 points with 1222695 iterations, and the step never grew past the first one of 10 ps.
+
+Two things in the model's equations were poorly scaled. The charge on Cf had its real admittance, Cf over the time step, which falls under 1 mS once the step passes some 50 ps, while the csa's own equation put 1 S into the same column. The solver's pivot then left the diagonal. And the virtual ground at `in` was a 1 S conductance to a node near vdd, so that the tolerance on the voltage of `in` became a current into Cf, which is why the second integration setting (reltol 1e-4) had been needed at some codes. The virtual ground is now a source between `in` and vdd whose current goes into Cf, and the charge's equation is scaled to the states' admittance. Either change alone still stopped or still drifted in our scratch runs at tt (at tt a source alone stopped at 0.38 ns with timestep too small at the charge node, and the scaling alone left the output 93 mV off its operating point and still moving 3 mV between 3 and 5 us). Both together ran the fast_hot deck in 0.19 s, with its output still before the event and its peak at 31.31 mV, and the tt deck gave 29.649 mV against 29.446 mV with the old equations, which had moved 0.37 mV between 3 and 5 us.
+
+A model run whose output rises less than a quarter of the csa step's CR-RC peak is now refused, so a flat run can no longer give a figure.
+
 ## Results
 
-Model bench (`nice -n 19 signoff sim signoff/nona.toml model --corner CORNER`), work tree at 29fc17a with the changes of the section above, extracted csa core and the other blocks as schematics. The channel column is the bench's own channel run, which still holds far_low at 0 V.
+Model bench (`nice -n 5 signoff sim signoff/nona.toml model --corner CORNER --out build/sim_model_CORNER`), work tree over 9304606 with the model's new virtual ground and charge scaling, extracted csa core and the other blocks as schematics. The channel now leaves far_low free too. The runs took 291, 491 and 336 s on a machine shared with four overload runs.
+
+| corner | codes | model peak | channel peak | difference | model at the centre codes |
+|---|---|---|---|---|---|
+| tt | pt 6, gain 9 | 29.433 mV | 29.208 mV | +0.77% | 29.649 mV |
+| slow_cold | pt 2, gain 14 | 29.649 mV | 29.323 mV | +1.11% | 27.797 mV |
+| fast_hot | pt 13, gain 4 | 29.461 mV | 29.206 mV | +0.87% | 31.307 mV |
+
+Before that change, the same bench on the work tree at 29fc17a with the changes of the section Reset after the power-up path gave the figures below. The channel column is the bench's own channel run, which then still held far_low at 0 V.
 
 | corner | codes | model peak | channel peak | difference | model at the centre codes |
 |---|---|---|---|---|---|

@@ -64,11 +64,24 @@ no recovery_us: the transient does not start from the checked operating point
 
 Under Sparse with the tighter tolerances and a 200 ns maximum step, slow_cold stopped at 4.83 us, before the pulse, with timestep too small at vref, like the stops above. It stopped at the same time in four runs, one of which saved every node, so the saved nodes do not move it. With the default tolerances it stopped at 4.81 us. A 100 ns maximum step reached 30 us, and then carried the whole runs below at all three corners. These runs were scratch decks at slow_cold on the extracted core, work tree over 29fc17a.
 
-In those first 5 us at slow_cold, after the power-up aid lets go at 1 ns, the detector net far_low rises from 0.14 mV to 0.42 V and `stopped` from 0 to 68 mV, so the aid held them away from the transistors' own levels. hold stays low and the output does not drift, and we have not looked further.
+In those first 5 us at slow_cold, after the power-up aid lets go at 1 ns, the detector net far_low rises from 0.14 mV to 0.42 V and `stopped` from 0 to 68 mV, so the aid held them away from the transistors' own levels. hold stays low and the output does not drift, and we did not look further here. The model's failure note found the same (section Reset after the power-up path), and the bench fixture's power-up aid no longer holds far_low. With far_low free, a 1 us maximum step still stopped at 4.86 us at slow_cold and at 4.60 us at tt with timestep too small at vref (scratch copies of this bench, extracted core, commit 9f11f9e with the fixture changed).
 
 ## One transient a corner
 
 The bench ran 5 ms twice a corner, with and without the pull-down, which took 18 to 26 minutes. No row judges the run without the pull-down, so it left the sign-off for `make overload-comparison`. The remaining run lasts as long as the slowest corner's recovery today plus the window over which the output must stay within 1 mV. The first runs below at 3.5 ms gave the recovery and the shape of its end. The last approach has a time constant of 0.52 ms at tt and 0.83 ms at slow_cold (from the times the output last left 2 mV and 1 mV), and at fast_hot the slow loop overshoots through the baseline and settles 0.43 mV above it within about 0.5 ms. A 0.5 ms window covers both, and slow_cold's 3.27 ms then needs 3.8 ms, so the run lasts 4 ms.
+
+## Step after the pulse
+
+At 100 ns over 4 ms the run took 31 to 45 minutes at slow_cold on loaded machines (2215 s in the project's CI run of 9304606), which alone broke the sign-off's 30 minutes. A 1 us maximum step stopped near the pulse with vref at nan (section above), and so did trtol 2, while trtol 1 with 1 us got through but took longer. Without the BGO source 1 us ran the whole 4 ms, so the stop comes from the fast edge of the pulse. The deck now keeps the step at about 100 ns from 3 to 60 us through a source whose edges are breakpoints every 100 ns, and lets it grow to 1 us after that. These runs are scratch copies of the bench (`signoff sim` with a scratch configuration, extracted core, work tree over 9304606 with far_low free), on a machine shared with other runs.
+
+| deck | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 100 ns throughout (trial sign-off of the work tree, before the model fix) | | 3222 us, 2670 s | 1060 us |
+| 1 us after 60 us, breakpoints every 50 ns before | 2277.29 us, 187 s | 3209.21 us, 838 s | |
+| 1 us after 60 us, breakpoints every 100 ns before (the bench) | 2289.44 us, 243 s | 3207.01 us, 792 s | 1057.36 us, 417 s |
+| 2 us after 60 us, breakpoints every 100 ns before | | stopped at 461.5 us, trouble at vref | |
+
+The recovery moves by at most 0.5% between these decks, which is the 1 mV crossing of an approach with a time constant of about 0.5 ms, and the pull-down never fires in any of them.
 
 ## Runs
 

@@ -57,3 +57,7 @@ On a 1 ms ramp at slow_cold the interval runs and ends at about 1.5 V of supply,
 | 3 | the same with abstol 1e-12, chgtol 1e-15 and trtol 1 | timestep too small at 583 us (scratch) |
 
 The row stays pending. A fix would have to keep the slow loop's boost from toggling on its digital edges, for example by driving the boost's current from the dip detector's analog node instead of its inverters, and we have not built it.
+
+## Looser reltol on the ramp, for time
+
+To shorten the sign-off we ran the ramp at reltol 3e-4 in place of the sign-off's 1e-4 (`signoff sim signoff/nona.toml startup startup_hot`, extracted core, work tree over 9304606, on a shared machine). The nominal runs gave the same settling times (11.63 us at tt, 15.84 us at fast_hot, 30.99 us at slow_cold against 30.94 us) in about a quarter less time, but mismatch samples 1 and 6 stopped with timestep too small at `in` at 17.6 and 18.2 us, and startup_hot read 72.2 us where the CI run of 29fc17a read 43.5 us. At 1e-3 the slow_cold run had stopped at 15.6 us. The ramp stays at 1e-4.
