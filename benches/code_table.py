@@ -13,7 +13,9 @@ CENTRE = 8
 CHARGE_FC = CHARGE_E * spice.ELECTRON_CHARGE * 1e15
 
 # two ngspice runs at a time, one thread each
+# Decks that share a folder while they run can't be told apart for sharing.
 PARALLEL_RUNS = 2
+spice.SHARING = False
 
 
 def measure(corner, header, pt, gain):

@@ -17,7 +17,9 @@ CODES = range(16)
 LINEARITY_CHARGES_E = (50, 100) + tuple(range(200, 8001, 200))
 
 # two ngspice runs at a time, one thread each
+# Decks that share a folder while they run can't be told apart for sharing.
 PARALLEL_RUNS = 2
+spice.SHARING = False
 
 
 def main():

@@ -263,11 +263,15 @@ mended.
      - The command benches solve the channel's operating point once for each supply,
        temperature and pair of codes of a run and give it to their later decks as .nodeset
        lines. The loop bench is a command bench that does so for its normal and boosted points
-       and switches its probes with ``alter``. The tester's two readings at a corner are taken
-       once a sign-off and shared by every run there. Pulse runs take 20 ns steps at most, the
-       csa's leakage runs 20 ns, and the overload run 100 ns around the pulse and 1 us after
-       it. The code-range ends moved to ``make code-ranges``, the overload run without the
-       pull-down to ``make overload-comparison``, and each configuration's csa bench runs only
-       the leakages its rows read. Both configurations run at once. No row, corner,
-       temperature or sample was dropped.
+       and switches its probes with ``alter``. A deck that a run of the sign-off has already
+       finished, the same in its text and included files, takes that run's log and tables.
+       That shares the tester's readings between the temperatures and benches of a corner,
+       and the loop, trim and enc runs that repeat another row's run (a corner at its own
+       temperature, at cdet 10p, or the boosted margin at the phase margins' cdet values) take
+       it whole. Pulse runs take 20 ns steps at most, the csa's leakage runs 20 ns, and the
+       overload run 100 ns around the pulse and 1 us after it. The code-range ends moved to
+       ``make code-ranges``, the overload run without the pull-down to ``make
+       overload-comparison``, and each configuration's csa bench runs only the leakages its
+       rows read. Both configurations run at once. No row, corner, temperature or sample was
+       dropped.
      - ``.ci/run`` prints its wall time and the sum of the run times.

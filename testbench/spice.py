@@ -1,13 +1,12 @@
 """Channel decks for the command testbenches, run through ngspice at a sign-off corner."""
 
-import dataclasses
 import fcntl
 import hashlib
-import json
 import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import threading
 
@@ -105,6 +104,46 @@ set num_threads=1
 """
 
 
+# decks shared by the runs of one sign-off
+# signoff runs a bench once for each corner and condition that its rows name, and several name
+# the same one: a corner at its own temperature, at temp 27 or at cdet 10p, and the boosted
+# margin's cdet values, which the phase margins' rows run too. ngspice gives the same output for
+# the same deck, so a deck whose text and included files match one that a run of this sign-off
+# finished takes that run's log and tables. Benches that run decks in threads turn this off,
+# since a deck's tables are found as the files that changed in its folder while it ran.
+SHARING = True
+SHARED_DECKS = "shared_decks"
+
+
+def uncommented(text):
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+def deck_key(deck, folder, name):
+    """A digest of the deck's name and text, without comments and its own folder's name, and
+    of the files it includes."""
+    # The corner's header, inside the deck, names the condition in its first comment.
+    digest = hashlib.sha256(name.encode())
+    digest.update(uncommented(deck).replace(str(folder), "<folder>").encode())
+    for found in re.finditer(r"^\s*(?:\.include|\.lib|pre_osdi)\s+(\S+)", deck, re.I | re.M):
+        included = pathlib.Path(found.group(1).replace("$ROOT", str(ROOT)))
+        if not included.is_absolute():
+            included = folder / included
+        digest.update(str(included).replace(str(folder), "<folder>").encode())
+        # Each bench's copy of the cells names the bench in its first comment.
+        if included.suffix in (".spice", ".sp", ".nodesets", ".control", ".lib"):
+            digest.update(uncommented(included.read_text(errors="replace")).encode())
+        else:
+            digest.update(included.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def written(folder):
+    """Modification time and size of each file in the folder."""
+    return {path.name: (path.stat().st_mtime_ns, path.stat().st_size)
+            for path in folder.iterdir() if path.is_file()}
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode; the log stays beside it."""
     folder = pathlib.Path(folder)
@@ -112,15 +151,46 @@ def run(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    if not SHARING:
+        return checked(ngspice(path, log), path, log)
+    shared = folder.parent.parent / SHARED_DECKS
+    shared.mkdir(parents=True, exist_ok=True)
+    key = deck_key(deck, folder, name)
+    entry = shared / key
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "origin").exists():
+            for table in entry.iterdir():
+                if table.name != "origin":
+                    shutil.copyfile(table, folder / table.name)
+            print(f"deck {name} taken from the run in {(entry / 'origin').read_text()}", flush=True)
+            return checked(0, path, log)
+        before = written(folder)
+        returncode = ngspice(path, log)
+        text = checked(returncode, path, log)
+        entry.mkdir(exist_ok=True)
+        for table, stamp in written(folder).items():
+            if table != path.name and before.get(table) != stamp:
+                shutil.copyfile(folder / table, entry / table)
+        (entry / "origin").write_text(str(folder))
+        return text
+
+
+def ngspice(path, log):
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
                                 stderr=subprocess.STDOUT, timeout=900)
+    return result.returncode
+
+
+def checked(returncode, path, log):
+    """The log's text, for a run that ended well."""
     text = log.read_text()
     # a failed attempt of the operating-point ladder is not fatal, the ladder's own check is
     fatal = [line for line in text.splitlines()
              if re.search(r"^\s*error\b|fatal|aborted", line, re.I)
              and not re.search(r"transient op failed|operating point could not be simulated", line, re.I)]
-    if result.returncode != 0 or fatal:
+    if returncode != 0 or fatal:
         raise SimulationError(f"ngspice failed on {path}; see {log}")
     return text
 
@@ -274,28 +344,6 @@ def height(time, voltage):
     return pulse_height(time, voltage, EVENT_TIME, EVENT_WINDOW - 0.5e-6)
 
 
-# tester trim, shared by the runs of one sign-off
-# The tester trims at 27 C and 3.3 V, so every temperature and supply of a corner, and every
-# bench there, gets the same two readings. The first run to need them takes them and writes them
-# beside its folder's bench folders, and the others read them. Their key holds every input of the
-# tester's decks: the header at the tester's condition, the cells, the channel, the fixture, the
-# ladder, the trim procedure and the charge.
-TESTER_INPUTS = ("cells/nona.spice", "benches/fixture.spice", "benches/operating_point.control",
-                 "nona/trim.py", "testbench/spice.py")
-
-
-def tester_key(corner, header, charge_e):
-    digest = hashlib.sha256()
-    settings = [line for line in header.splitlines() if not line.lstrip().startswith("*")]
-    digest.update("\n".join(settings).encode())
-    digest.update(corner.netlist.read_bytes())
-    for name in TESTER_INPUTS:
-        digest.update(str(ROOT / name).encode())
-        digest.update((ROOT / name).read_bytes())
-    digest.update(f"{charge_e:g}".encode())
-    return digest.hexdigest()[:20]
-
-
 def tester_trim(corner, charge_e=2000):
     """Trim as the tester does, at 27 C and 3.3 V, at this corner's process and mismatch.
 
@@ -305,27 +353,6 @@ def tester_trim(corner, charge_e=2000):
     from nona import trim
 
     header = corner.header_at(temp=27, vdd=3.3)
-    shared = corner.folder.parent.parent / "tester_trim"
-    shared.mkdir(parents=True, exist_ok=True)
-    key = tester_key(corner, header, charge_e)
-    path = shared / f"{key}.json"
-    with open(shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            taken = json.loads(path.read_text())
-            print(f"tester readings from the run in {taken['folder']}")
-            centre = trim.Reading(**taken["centre"])
-            second = trim.Reading(**taken["second"])
-            return centre, second, trim.solve(centre, second)
-        centre, second = tester_readings(corner, header, charge_e)
-        path.write_text(json.dumps({"folder": str(corner.folder), "centre": dataclasses.asdict(centre),
-                                    "second": dataclasses.asdict(second)}))
-    return centre, second, trim.solve(centre, second)
-
-
-def tester_readings(corner, header, charge_e):
-    """The tester's readings at the centre codes and at the pt code they give."""
-    from nona import trim
 
     def reading(pt, name):
         time, voltage = pulse(corner, header, pt, trim.CENTRE, charge_e, "calibration", name)
@@ -337,4 +364,4 @@ def tester_readings(corner, header, charge_e):
     centre = reading(trim.CENTRE, "tester")
     pt = trim.solve_peaking(centre).pt
     second = centre if pt == trim.CENTRE else reading(pt, "tester_pt")
-    return centre, second
+    return centre, second, trim.solve(centre, second)

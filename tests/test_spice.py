@@ -56,33 +56,78 @@ def test_condition_needs_both():
         spice.condition("* run\n.param vdd=2.7\n")
 
 
-class TesterCorner:
-    def __init__(self, netlist):
-        self.netlist = netlist
+
+def decks(tmp_path, bench):
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n.subckt csa in out\n.ends\n")
+    return folder
 
 
-HEADER = "* tt temp=85\n.lib models.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=3.3\n"
+def deck_in(folder):
+    return f"* channel\n.include {folder}/cells.spice\n.control\nwrdata pulse.data v(out)\n.endc\n.end\n"
 
 
-def test_tester_key_ignores_the_header_comment(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt csa in out\n.ends\n")
-    corner = TesterCorner(netlist)
-    other = HEADER.replace("* tt temp=85", "* tt")
-    assert spice.tester_key(corner, HEADER, 2000) == spice.tester_key(corner, other, 2000)
+def test_deck_key_leaves_out_the_folder_and_the_cells_comment(tmp_path):
+    trim_folder = decks(tmp_path, "trim")
+    enc_folder = decks(tmp_path, "enc")
+    assert (spice.deck_key(deck_in(trim_folder), trim_folder, "pulse")
+            == spice.deck_key(deck_in(enc_folder), enc_folder, "pulse"))
 
 
-@pytest.mark.parametrize("change", ["netlist", "seed", "charge"])
-def test_tester_key_follows_each_input(tmp_path, change):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt csa in out\n.ends\n")
-    corner = TesterCorner(netlist)
-    key = spice.tester_key(corner, HEADER, 2000)
-    header, charge = HEADER, 2000
-    if change == "netlist":
-        netlist.write_text(".subckt csa in out vdd\n.ends\n")
-    elif change == "seed":
-        header = HEADER.replace("seed=1", "seed=2")
+@pytest.mark.parametrize("change", ["cells", "deck", "name"])
+def test_deck_key_follows_each_input(tmp_path, change):
+    folder = decks(tmp_path, "trim")
+    deck, name = deck_in(folder), "pulse"
+    key = spice.deck_key(deck, folder, name)
+    if change == "cells":
+        (folder / "cells.spice").write_text("* The cells of bench trim\n.subckt csa in out vdd\n.ends\n")
+    elif change == "deck":
+        deck = deck.replace("v(out)", "v(amp)")
     else:
-        charge = 4000
-    assert spice.tester_key(corner, header, charge) != key
+        name = "tester"
+    assert spice.deck_key(deck, folder, name) != key
+
+
+def fake_ngspice(runs):
+    def ngspice(path, log):
+        runs.append(path)
+        (path.parent / "pulse.data").write_text(f"from {path.parent}\n")
+        log.write_text("Note: done\n")
+        return 0
+    return ngspice
+
+
+def test_a_deck_runs_once_a_sign_off(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(runs))
+    trim_folder = decks(tmp_path, "trim")
+    enc_folder = decks(tmp_path, "enc")
+    spice.run(deck_in(trim_folder), trim_folder, "pulse")
+    spice.run(deck_in(enc_folder), enc_folder, "pulse")
+    assert runs == [trim_folder / "pulse.sp"]
+    assert (enc_folder / "pulse.data").read_text() == f"from {trim_folder}\n"
+    assert (enc_folder / "pulse.log").read_text() == "Note: done\n"
+
+
+def test_a_failed_deck_is_not_shared(tmp_path, monkeypatch):
+    runs = []
+
+    def failing(path, log):
+        runs.append(path)
+        log.write_text("Error: no such model\n")
+        return 1
+
+    monkeypatch.setattr(spice, "ngspice", failing)
+    folder = decks(tmp_path, "trim")
+    for _ in range(2):
+        with pytest.raises(spice.SimulationError):
+            spice.run(deck_in(folder), folder, "pulse")
+    assert len(runs) == 2
+
+
+def test_deck_key_leaves_out_the_header_comment(tmp_path):
+    folder = decks(tmp_path, "loop")
+    deck = deck_in(folder)
+    assert (spice.deck_key("* tt\n" + deck, folder, "loop")
+            == spice.deck_key("* tt temp=27\n" + deck, folder, "loop"))

@@ -26,7 +26,7 @@ make sim BENCH=pulse     # the channel's 2000 e- pulse at the typical corner
 make test                # the trim procedure's and the measurements' tests
 ```
 
-`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does. After a whole run, `make datasheet RUN=build/signoff/nona RUN_COMMIT=COMMIT` writes `doc/datasheet.md` and its curves from that run and the code table (it needs matplotlib, which CI doesn't install). `make crossings` runs the block benches at the specification's crossings and writes `doc/crossings.md`. `make records` runs the long records on the model and writes `doc/records.md`, `make overload-comparison` runs the overload bench with the pull-down held off and writes `doc/overload_comparison.md`, and `make code-table` regenerates the trim procedure's code table. CI runs none of these.
+`make sim BENCH=NAME CORNER=slow_cold` runs any other bench at any corner, and `make signoff` runs the whole sign-off as CI does. After a whole run, `make datasheet RUN=build/signoff/nona RUN_COMMIT=COMMIT` writes `doc/datasheet.md` and its curves from that run and the code table (it needs matplotlib, which CI doesn't install). `make crossings` runs the block benches at the specification's crossings and writes `doc/crossings.md`. `make records` runs the long records on the model and writes `doc/records.md`, `make code-ranges` runs the trim's code-range ends at every corner and temperature for the datasheet, `make overload-comparison` runs the overload bench with the pull-down held off and writes `doc/overload_comparison.md`, and `make code-table` regenerates the trim procedure's code table. CI runs none of these.
 
 ## What the project needs
 
@@ -40,7 +40,7 @@ make test                # the trim procedure's and the measurements' tests
 | Python 3 with the `klayout` module (`$PYTHON_EXE`) | draws the csa core with the kit's PCells |
 | Python 3 with matplotlib | the datasheet's curves (`make datasheet`), outside CI |
 
-`.ci/run` installs make, git, numpy, pytest and klayout, prints the pending list, runs `make test`, draws and extracts the csa core with `make layout`, compiles the model with `make model`, and then runs `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs make, git, numpy, pytest and klayout, prints the pending list, runs `make test`, draws and extracts the csa core with `make layout`, compiles the model with `make model`, and then runs `signoff run` on both configurations in `signoff/` at once. At the end it prints each bench's run times, their sum and its own wall time against the 30 minutes that the specification aims CI at.
 
 ## Ports
 
@@ -115,9 +115,9 @@ The start-up failure note (`doc/failures/startup.md`) records how the path got h
 
 ## Model
 
-`model/nona.va` is a Verilog-A model of the channel at one pair of codes, compiled by OpenVAF. The csa integrates the input current on its feedback capacitance and rises with one time constant. Its reset is a tanh-limited transconductance in two halves. The vref side follows the pair's tail node, about 2 us behind with a tenth of its swing at once, and the sense side returns through the pair's mirror, about 2.6 to 3 us behind. A slow integrator carries the detector leakage, a quarter of it at once and the rest through its transconductor's mirror, 13 to 21 us behind. The buffer drives the shaper's input through its output resistance. The shaper's input string is Cs and Rs in four sections with the rppd's substrate capacitance at their middles, its feedback is Rf parallel Cf2, and its amplifier is a transconductance set by the loop gain at 1/(Rs Cs). The follower adds its gain, its time constant and the baseline.
+`model/nona.va` is a Verilog-A model of the channel at one pair of codes, compiled by OpenVAF. Its input is a virtual ground at a fitted level under vdd, and the csa integrates the input current on its feedback capacitance and rises with one time constant. Its reset is a tanh-limited transconductance in two halves. The vref side follows the pair's tail node, about 2 us behind with a tenth of its swing at once, and the sense side returns through the pair's mirror, about 2.6 to 3 us behind. A slow integrator carries the detector leakage, a quarter of it at once and the rest through its transconductor's mirror, 13 to 21 us behind. The buffer drives the shaper's input through its output resistance. The shaper's input string is Cs and Rs in four sections with the rppd's substrate capacitance at their middles, its feedback is Rf parallel Cf2, and its amplifier is a transconductance set by the loop gain at 1/(Rs Cs). The follower adds its gain, its time constant and the baseline.
 
-`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset and the compensation, and the csa's buffer into the shaper. Besides the csa output it records the reset pair's tail, its mirror's gate and the hold node, whose shapes the currents of the two reset sides and of the compensation take, so the fit gets each share from them. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the mirror's lag and the reset's input range. These block runs leave the csa's far_low net free, which the channel benches' power-up aid holds at 0 V, 0.55 V under its own level, which takes 0.4 to 0.8% off the channel's 2000 e- BGO pulse at the trimmed codes (see the model failure note, section Reset after the power-up path). An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The figures below come from the model bench (`signoff sim signoff/nona.toml model`) at each corner on the work tree of 29fc17a with the model's tail, mirror and hold fits, with the extracted csa core in the channel. The channel column is the bench's own channel run, which holds far_low at 0 V, and the model reads 0.28 to 0.66% over the channel run with far_low free. The model runs use the gear method, since the trapezoidal rule rang up at one code of the slow corner in the records (`doc/failures/model.md`).
+`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset and the compensation, and the csa's buffer into the shaper. Besides the csa output it records the reset pair's tail, its mirror's gate and the hold node, whose shapes the currents of the two reset sides and of the compensation take, so the fit gets each share from them. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the mirror's lag and the reset's input range. These block runs and the channel benches leave the csa's far_low net free (the model failure note, section Reset after the power-up path, tells why). An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The figures below come from the model bench (`signoff sim signoff/nona.toml model`) at each corner on the work tree of 29fc17a with the model's tail, mirror and hold fits, with the extracted csa core in the channel. The channel column is the bench's own channel run, which holds far_low at 0 V, and the model reads 0.28 to 0.66% over the channel run with far_low free. The model runs use the gear method, since the trapezoidal rule rang up at one code of the slow corner in the records (`doc/failures/model.md`).
 
 | corner | codes | model | channel | difference | model at the centre codes |
 | --- | --- | --- | --- | --- | --- |
