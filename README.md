@@ -46,7 +46,7 @@ make test                # the trim procedure's and the measurements' tests
 
 | pin | direction | level | function |
 | --- | --- | --- | --- |
-| vdd, vss | supply | 2.7 to 3.6 V | analog supply and ground. The input transistor's source is at vdd, so white noise on vdd must stay under 36.2 nV/√Hz from 100 Hz to 100 MHz, which would add 100 e- rms (enc bench, tt, extracted core) |
+| vdd, vss | supply | 2.7 to 3.6 V | analog supply and ground. The input transistor's source is at vdd, so white noise on vdd must stay under 35.3 nV/√Hz from 100 Hz to 100 MHz, which would add 100 e- rms (enc bench, tt, extracted core) |
 | vref | input | 1.2 V | reference for the csa output and the shaper baseline. It drives gates only |
 | in | input | about vdd - 0.6 V | detector anode. The detector's cathode must be decoupled to vdd, not to ground |
 | test | input | 0 V, 2 mV step | a 2 mV step through the 0.16 pF test capacitor gives 2000 e- |
@@ -56,42 +56,54 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. The figures of the power-up rows (startup and the rows after it) come from the run folders of the fresh-clone `.ci/run` at commit 56e91b2 with an empty HOME, which was still running its overload and mismatch runs when we wrote this, so its verdict and CI time are not in yet; the overload figures are from `signoff sim` runs of the one-transient overload bench after it, as marked. The other rows' figures come from the fresh-clone CI run at commit 68544ac, before the power-up path, and have not been read again from the new run. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. All figures come from the fresh-clone `.ci/run` of commit 06be035 with an empty HOME, whose nona sign-off ended SIGNOFF OPEN with 20 of 24 spec items passed and both planted faults caught, and whose csa sign-off ended SIGNOFF OPEN on step_2000e alone. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
-| function_typical | 27.2 to 33.2 mV | 29.43 mV | tt | met | extracted core |
-| function | 21.1 to 39.3 mV | 27.53 to 31.16 mV | all three | met | extracted core |
-| enc | at most 300 e- rms | 146.8 to 241.5 e- rms, worst at slow_cold and 85 C | all, -40 to 85 C | met | extracted core |
-| enc_stretch | at most 200 e- rms | 181.6 e- rms | tt | met (stretch) | extracted core |
-| peaking | 0.94 to 1.06 us | 0.968 to 1.042 us | all, -40 to 85 C | met | extracted core |
-| gain | 0.097 to 0.103 V/fC | 0.0985 to 0.0994 V/fC | all, -40 to 85 C | met | extracted core |
-| gain_mismatch | 0.097 to 0.103 V/fC | 0.0991 to 0.1008 V/fC | tt, six samples | met | extracted core |
-| gain_untrimmed | 0.085 to 0.115 V/fC | 0.0907 to 0.1074 V/fC | all three | met (stretch) | extracted core |
-| selftest_charge | 1700 to 2300 e- | 1916 to 2304 e-, over at slow_cold | all three | missed (stretch, listed) | extracted core |
-| linearity | at most 1% of full scale | 0.016 to 0.021% | all three | met | extracted core |
-| preamp_pm | at least 55 deg | 87.1 deg worst | slow_cold, 2 pF | met | extracted core |
+| function_typical | 27.2 to 33.2 mV | 29.36 mV | tt | met | extracted core |
+| function | 21.1 to 39.3 mV | 27.47 to 31.13 mV | all three | met | extracted core |
+| enc | at most 300 e- rms | 148.3 to 241.3 e- rms, worst at slow_cold and 85 C | all, -40 to 85 C | met | extracted core |
+| enc_stretch | at most 200 e- rms | 182.9 e- rms | tt | met (stretch) | extracted core |
+| peaking | 0.94 to 1.06 us | 0.967 to 1.050 us | all, -40 to 85 C | met | extracted core |
+| gain | 0.097 to 0.103 V/fC | 0.0988 to 0.0996 V/fC | all, -40 to 85 C | met | extracted core |
+| gain_mismatch | 0.097 to 0.103 V/fC | 0.0990 to 0.0997 V/fC | tt, six samples | met | extracted core |
+| gain_untrimmed | 0.085 to 0.115 V/fC | 0.0909 to 0.1077 V/fC | all three | met (stretch) | extracted core |
+| selftest_charge | 1700 to 2300 e- | 1915 to 2304 e-, over at slow_cold | all three | missed (stretch, listed) | extracted core |
+| linearity | at most 1% of full scale | 0.014 to 0.022% | all three | met | extracted core |
+| preamp_pm | at least 55 deg | 86.8 deg worst | slow_cold, 2 pF | met | extracted core |
 | shaper_pm | at least 55 deg | 96.5 deg worst | fast_hot | met | extracted core |
-| reset_pm | at least 55 deg | 76.4 deg worst | fast_hot, 85 C | met | extracted core |
+| reset_pm | at least 55 deg | 77.4 deg worst | fast_hot, 85 C | met | extracted core |
 | startup | at most 20 us | 11.6 us at tt, 15.8 us at fast_hot, 30.9 us at slow_cold (reset tail) | all, -40 C | unmet, pending | extracted core |
-| startup_slow_ramp (ours) | at most 20 us | no figure, ngspice stops with timestep too small at `in` at 612 us during the ramp | slow_cold, -40 C, 1 ms ramp | unmet, pending | extracted core |
+| startup_slow_ramp (ours) | at most 20 us | no figure, ngspice stops with timestep too small at `in` at 592 us during the ramp | slow_cold, -40 C, 1 ms ramp | unmet, pending | extracted core |
 | startup_mismatch (ours) | at most 20 us | 20.3 to 46.6 us over the six samples | slow_cold, -40 C, six samples | unmet, pending | extracted core |
 | startup_hot (ours) | at most 300 us | 43.5 us | fast_hot, 85 C | met | extracted core |
 | startup_hot_pulldown (ours) | at most 1 | 1 | fast_hot, 85 C | met | extracted core |
 | reset_boosted_margin (ours) | at least 45 deg | 46.6 deg worst (fast_hot, 20 pF), 71.0 deg best | all, 2 to 20 pF | met | extracted core |
-| overload_recovery (ours) | at most 200 us | 2.28 ms at tt, 3.27 ms at slow_cold, 1.05 ms at fast_hot, with the pull-down armed (`signoff sim`, work tree over 29fc17a) | all three | unmet, pending | extracted core |
-| supply_current | at most 0.6 mA | 0.514 mA | tt | met | extracted core |
-| model_agreement | at most 3% | 0.85 to 1.18% (work tree of 29fc17a, see Model) | all three | met | model against extracted core |
-| model_function_typical (ours) | 27.2 to 33.2 mV | 29.64 mV (work tree of 29fc17a, see Model) | tt | met | model |
-| reset_decay_31pa (ours) | 8 to 12 us | 8.97 to 10.77 us | all three | met | extracted core |
-| reset_decay_1na (ours) | 8 to 12 us | 8.41 to 10.22 us | all three | met | extracted core |
-| reset_offset (ours) | -20 to 20 mV | -6.34 to 4.34 mV | slow_cold, -40 C, six samples | met | extracted core |
+| overload_recovery (ours) | at most 200 us | 2.29 ms at tt, 3.21 ms at slow_cold, 1.06 ms at fast_hot, with the pull-down armed | all three | unmet, pending | extracted core |
+| supply_current | at most 0.6 mA | 0.516 mA | tt | met | extracted core |
+| model_agreement | at most 3% | 0.77 to 1.11% | all three | met | model against extracted core |
+| model_function_typical (ours) | 27.2 to 33.2 mV | 29.65 mV | tt | met | model |
+| reset_decay_31pa (ours) | 8 to 12 us | 8.74 to 10.45 us | all three | met | extracted core |
+| reset_decay_1na (ours) | 8 to 12 us | 8.12 to 9.85 us | all three | met | extracted core |
+| reset_offset (ours) | -20 to 20 mV | -5.33 to 3.77 mV | slow_cold, -40 C, six samples | met | extracted core |
 | gain_step (ours) | 1.6 to 3.2% | 2.23 to 2.28% | all three | met | extracted core |
-| step_2000e (csa, ours) | 5.2 to 7.1 mV | 5.42 to 6.46 mV | all three | met on the extracted core, pending while csa_bias is undrawn | extracted core |
+| step_2000e (csa, ours) | 5.2 to 7.1 mV | 5.43 to 6.47 mV | all three | met on the extracted core, pending while csa_bias is undrawn | extracted core |
 
 The datasheet, `doc/datasheet.md`, gives these figures as minimum, typical and maximum with the main curves and the application notes.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The block benches were also run once at the specification's crossings (`make crossings`, recorded in `doc/crossings.md`). There the reset decay leaves our 8 to 12 us window at ss with bcs passives and -40 C and at ff with wcs passives, 2.7 V and 85 C, which is listed too.
+
+## Sign-off time
+
+A whole `.ci/run` takes about 30 minutes on 8 cores, and most of it is ngspice evaluating the kit's PSP devices. Each command bench solves the channel's operating point once for every supply, temperature and pair of codes it needs and gives it to its later decks as `.nodeset` lines, so Newton reaches it in a few iterations where gmin stepping took tens of seconds. The loop bench switches its probes with `alter` and keeps one point for all its AC runs. A deck that another run of the same sign-off has finished, the same in its text and included files apart from comments and its own folder, takes that run's log and tables from `spec/shared_decks` instead of running again (`testbench/spice.py`). That way the tester's two readings are taken once a corner, and the runs that signoff makes twice for different rows, such as a corner at its own temperature and at temp 27, run once. Runs that no row judges are make targets.
+
+| run | CI wall time | sum of run times | runs | longest run |
+| --- | --- | --- | --- | --- |
+| fresh-clone CI run of 29fc17a, before this work, with our other runs sharing the machine at low priority | 6076 s | 40807 s | 91 | 1629 s (linearity) |
+| fresh-clone CI run of ed68ddf, our loop runs on the machine for its last 15 minutes | 1923 s | 13810 s | 91 | 704 s (overload at slow_cold) |
+| fresh-clone CI run of 06be035 | 1775 s | 12519 s | 91 | 750 s (overload at slow_cold) |
+
+A run's time is the span of its folder, from its cells.spice to its last file, so a run that waits for another's deck counts its wait. In the run of 06be035 the start-up bench took 4370 s of the sum over its nine runs, the loop bench 1676 s over 21, the overload bench 1291 s over three and the trim bench 1137 s over 18. signoff starts runs in the order of the rows, the locked rows first, so our longest rows come first among ours.
 
 ## Drawn core
 
@@ -117,15 +129,15 @@ The start-up failure note (`doc/failures/startup.md`) records how the path got h
 
 `model/nona.va` is a Verilog-A model of the channel at one pair of codes, compiled by OpenVAF. Its input is a virtual ground at a fitted level under vdd, and the csa integrates the input current on its feedback capacitance and rises with one time constant. Its reset is a tanh-limited transconductance in two halves. The vref side follows the pair's tail node, about 2 us behind with a tenth of its swing at once, and the sense side returns through the pair's mirror, about 2.6 to 3 us behind. A slow integrator carries the detector leakage, a quarter of it at once and the rest through its transconductor's mirror, 13 to 21 us behind. The buffer drives the shaper's input through its output resistance. The shaper's input string is Cs and Rs in four sections with the rppd's substrate capacitance at their middles, its feedback is Rf parallel Cf2, and its amplifier is a transconductance set by the loop gain at 1/(Rs Cs). The follower adds its gain, its time constant and the baseline.
 
-`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset and the compensation, and the csa's buffer into the shaper. Besides the csa output it records the reset pair's tail, its mirror's gate and the hold node, whose shapes the currents of the two reset sides and of the compensation take, so the fit gets each share from them. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the mirror's lag and the reset's input range. These block runs and the channel benches leave the csa's far_low net free (the model failure note, section Reset after the power-up path, tells why). An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. The figures below come from the model bench (`signoff sim signoff/nona.toml model`) at each corner on the work tree of 29fc17a with the model's tail, mirror and hold fits, with the extracted csa core in the channel. The channel column is the bench's own channel run, which holds far_low at 0 V, and the model reads 0.28 to 0.66% over the channel run with far_low free. The model runs use the gear method, since the trapezoidal rule rang up at one code of the slow corner in the records (`doc/failures/model.md`).
+`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset and the compensation, and the csa's buffer into the shaper. Besides the csa output it records the reset pair's tail, its mirror's gate and the hold node, whose shapes the currents of the two reset sides and of the compensation take, so the fit gets each share from them. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the mirror's lag and the reset's input range. These block runs and the channel benches leave the csa's far_low net free (the model failure note, section Reset after the power-up path, tells why). An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. A model run whose output barely rises on the pulse is refused, so a stalled run can't give a figure. The figures below come from the model bench in the fresh-clone CI run of 06be035, with the extracted csa core in the channel. The model runs use the gear method, since the trapezoidal rule rang up at one code of the slow corner in the records (model failure note, section Integration in the records).
 
 | corner | codes | model | channel | difference | model at the centre codes |
 | --- | --- | --- | --- | --- | --- |
-| tt | pt 6, gain 10 | 30.094 mV | 29.839 mV | +0.85% | 29.635 mV |
-| slow_cold | pt 2, gain 14 | 29.652 mV | 29.331 mV | +1.09% | 27.783 mV |
-| fast_hot | pt 13, gain 5 | 30.226 mV | 29.874 mV | +1.18% | 31.279 mV |
+| tt | pt 6, gain 9 | 29.433 mV | 29.208 mV | +0.77% | 29.649 mV |
+| slow_cold | pt 2, gain 14 | 29.649 mV | 29.323 mV | +1.11% | 27.797 mV |
+| fast_hot | pt 13, gain 4 | 29.461 mV | 29.206 mV | +0.87% | 31.307 mV |
 
-The model has no test pin, so the self-test charge is not modelled. `doc/failures/model.md` records what the first fits missed. The planted fault gain_bits_reversed, which swaps the shaper's gain bits, moves the model's centre peak under the 27.2 mV of model_function_typical (24.846 mV at tt in a copy of the same work tree), and signoff counts it caught in the same run.
+The model's equations were poorly scaled, and at the parameters fitted after the power-up path its run at fast_hot crawled at 10 ps steps with a flat output. Its virtual ground is now a source and the charge on Cf is scaled like its other states (model failure note, section Flat run at fast_hot). The model has no test pin, so the self-test charge is not modelled. The planted fault gain_bits_reversed, which swaps the shaper's gain bits, makes the trim procedure refuse the die and moves the model's centre peak under the 27.2 mV of model_function_typical (24.879 mV at tt in the same CI run), and signoff counts it caught.
 
 ## Records
 

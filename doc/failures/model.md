@@ -63,6 +63,8 @@ Model bench (`nice -n 5 signoff sim signoff/nona.toml model --corner CORNER --ou
 | slow_cold | pt 2, gain 14 | 29.649 mV | 29.323 mV | +1.11% | 27.797 mV |
 | fast_hot | pt 13, gain 4 | 29.461 mV | 29.206 mV | +0.87% | 31.307 mV |
 
+The fresh-clone CI run of 06be035 gave the same figures at all three corners. There the planted fault gain_bits_reversed made the trim procedure refuse the die (0.0819 V/fC at pt 7) and gave 24.879 mV at the centre codes of tt, under the 27.2 mV of model_function_typical.
+
 Before that change, the same bench on the work tree at 29fc17a with the changes of the section Reset after the power-up path gave the figures below. The channel column is the bench's own channel run, which then still held far_low at 0 V.
 
 | corner | codes | model peak | channel peak | difference | model at the centre codes |
