@@ -102,8 +102,9 @@ A whole `.ci/run` takes about 30 minutes on 8 cores, and most of it is ngspice e
 | fresh-clone CI run of 29fc17a, before this work, with our other runs sharing the machine at low priority | 6076 s | 40807 s | 91 | 1629 s (linearity) |
 | fresh-clone CI run of ed68ddf, our loop runs on the machine for its last 15 minutes | 1923 s | 13810 s | 91 | 704 s (overload at slow_cold) |
 | fresh-clone CI run of 06be035 | 1775 s | 12519 s | 91 | 750 s (overload at slow_cold) |
+| fresh-clone CI run of 16897d7, with the mismatch rows moved before the overload | 1964 s | 12809 s | 91 | 820 s (overload at slow_cold, started 15 minutes in) |
 
-A run's time is the span of its folder, from its cells.spice to its last file, so a run that waits for another's deck counts its wait. In the run of 06be035 the start-up bench took 4370 s of the sum over its nine runs, the loop bench 1676 s over 21, the overload bench 1291 s over three and the trim bench 1137 s over 18. signoff starts runs in the order of the rows, the locked rows first, so our longest rows come first among ours.
+A run's time is the span of its folder, from its cells.spice to its last file, so a run that waits for another's deck counts its wait. In the run of 06be035 the start-up bench took 4370 s of the sum over its nine runs, the loop bench 1676 s over 21, the overload bench 1291 s over three and the trim bench 1137 s over 18. signoff starts runs in the order of the rows, the locked rows first, so our longest rows come first among ours, the overload first of all, since its run at slow_cold ends the sign-off when it starts late.
 
 ## Drawn core
 
