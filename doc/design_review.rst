@@ -254,7 +254,8 @@ mended.
        and reset offset benches run their one transient as the ladder's own analysis and judge
        its first point. The power-up aid no longer holds the far-low detector's drain at 0 V,
        0.55 V under its own level, from where it drifted for over 10 us.
-     - ``overload`` bench at every corner (overload_recovery).
+     - ``overload`` bench at every corner in the fresh-clone CI run of 06be035, which gave
+       2289, 3207 and 1057 us at tt, slow_cold and fast_hot (overload_recovery, pending).
    * - R22
      - The fresh-clone CI run of 29fc17a took 5767 s against an aim of 30 minutes. The loop
        bench solved nine operating points a run by gmin stepping, every pulse run two, and runs
@@ -266,12 +267,13 @@ mended.
        and switches its probes with ``alter``. A deck that a run of the sign-off has already
        finished, the same in its text and included files, takes that run's log and tables.
        That shares the tester's readings between the temperatures and benches of a corner,
-       and the loop, trim and enc runs that repeat another row's run (a corner at its own
-       temperature, at cdet 10p, or the boosted margin at the phase margins' cdet values) take
-       it whole. Pulse runs take 20 ns steps at most, the csa's leakage runs 20 ns, and the
+       and the loop, trim and enc runs that repeat another row's run (a corner with no
+       temperature given and the same corner at its own temperature) take it whole. Pulse runs take 20 ns steps at most, the csa's leakage runs 20 ns, and the
        overload run 100 ns around the pulse and 1 us after it. The code-range ends moved to
        ``make code-ranges``, the overload run without the pull-down to ``make
        overload-comparison``, and each configuration's csa bench runs only the leakages its
        rows read. Both configurations run at once. No row, corner, temperature or sample was
        dropped.
-     - ``.ci/run`` prints its wall time and the sum of the run times.
+     - ``.ci/run`` prints its wall time and the sum of the run times. The fresh-clone CI runs
+       of 06be035 and 0e86e5e took 1775 s and 1732 s with 12519 s and 12388 s of run times,
+       against 6076 s and 40807 s at 29fc17a.

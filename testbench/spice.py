@@ -105,12 +105,13 @@ set num_threads=1
 
 
 # decks shared by the runs of one sign-off
-# signoff runs a bench once for each corner and condition that its rows name, and several name
-# the same one: a corner at its own temperature, at temp 27 or at cdet 10p, and the boosted
-# margin's cdet values, which the phase margins' rows run too. ngspice gives the same output for
-# the same deck, so a deck whose text and included files match one that a run of this sign-off
-# finished takes that run's log and tables. Benches that run decks in threads turn this off,
-# since a deck's tables are found as the files that changed in its folder while it ran.
+# signoff runs a bench once for each corner and condition that its rows name, and two of them can
+# be the same: a corner with no temperature given and the same corner at its own temperature. And
+# the tester's decks are the same at every temperature of a corner and in every bench there.
+# ngspice gives the same output for the same deck, so a deck whose text and included files match
+# one that a run of this sign-off finished takes that run's log and tables. Benches that run
+# decks in threads turn this off, since a deck's tables are found as the files that changed in
+# its folder while it ran.
 SHARING = True
 SHARED_DECKS = "shared_decks"
 

@@ -56,7 +56,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. All figures come from the fresh-clone `.ci/run` of commit 06be035 with an empty HOME, whose nona sign-off ended SIGNOFF OPEN with 20 of 24 spec items passed and both planted faults caught, and whose csa sign-off ended SIGNOFF OPEN on step_2000e alone. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. All figures come from the fresh-clone `.ci/run` of commit 0e86e5e with an empty HOME (the runs of 06be035 and 16897d7 before it gave the same figures), whose nona sign-off ended SIGNOFF OPEN with 20 of 24 spec items passed and both planted faults caught, and whose csa sign-off ended SIGNOFF OPEN on step_2000e alone. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
@@ -95,7 +95,7 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Sign-off time
 
-A whole `.ci/run` takes about 30 minutes on 8 cores, and most of it is ngspice evaluating the kit's PSP devices. Each command bench solves the channel's operating point once for every supply, temperature and pair of codes it needs and gives it to its later decks as `.nodeset` lines, so Newton reaches it in a few iterations where gmin stepping took tens of seconds. The loop bench switches its probes with `alter` and keeps one point for all its AC runs. A deck that another run of the same sign-off has finished, the same in its text and included files apart from comments and its own folder, takes that run's log and tables from `spec/shared_decks` instead of running again (`testbench/spice.py`). That way the tester's two readings are taken once a corner, and the runs that signoff makes twice for different rows, such as a corner at its own temperature and at temp 27, run once. Runs that no row judges are make targets.
+A whole `.ci/run` takes about 30 minutes on 8 cores, and most of it is ngspice evaluating the kit's PSP devices. Each command bench solves the channel's operating point once for every supply, temperature and pair of codes it needs and gives it to its later decks as `.nodeset` lines, so Newton reaches it in a few iterations where gmin stepping took tens of seconds. The loop bench switches its probes with `alter` and keeps one point for all its AC runs. A deck that another run of the same sign-off has finished, the same in its text and included files apart from comments and its own folder, takes that run's log and tables from `spec/shared_decks` instead of running again (`testbench/spice.py`). That way the tester's two readings are taken once a corner, and the runs that signoff makes twice for different rows, a corner with no temperature given and the same corner at its own temperature, run once. Runs that no row judges are make targets.
 
 | run | CI wall time | sum of run times | runs | longest run |
 | --- | --- | --- | --- | --- |
@@ -103,8 +103,9 @@ A whole `.ci/run` takes about 30 minutes on 8 cores, and most of it is ngspice e
 | fresh-clone CI run of ed68ddf, our loop runs on the machine for its last 15 minutes | 1923 s | 13810 s | 91 | 704 s (overload at slow_cold) |
 | fresh-clone CI run of 06be035 | 1775 s | 12519 s | 91 | 750 s (overload at slow_cold) |
 | fresh-clone CI run of 16897d7, with the mismatch rows moved before the overload | 1964 s | 12809 s | 91 | 820 s (overload at slow_cold, started 15 minutes in) |
+| fresh-clone CI run of 0e86e5e, the overload first again | 1732 s | 12388 s | 91 | 746 s (overload at slow_cold) |
 
-A run's time is the span of its folder, from its cells.spice to its last file, so a run that waits for another's deck counts its wait. In the run of 06be035 the start-up bench took 4370 s of the sum over its nine runs, the loop bench 1676 s over 21, the overload bench 1291 s over three and the trim bench 1137 s over 18. signoff starts runs in the order of the rows, the locked rows first, so our longest rows come first among ours, the overload first of all, since its run at slow_cold ends the sign-off when it starts late.
+A run's time is the span of its folder, from its cells.spice to its last file, so a run that waits for another's deck counts its wait. In the run of 0e86e5e the start-up bench took 4376 s of the sum over its nine runs, the loop bench 1712 s over 21, the overload bench 1389 s over three and the trim bench 1004 s over 18. signoff starts runs in the order of the rows, the locked rows first, so our longest rows come first among ours, the overload first of all, since its run at slow_cold ends the sign-off when it starts late.
 
 ## Drawn core
 
@@ -130,7 +131,7 @@ The start-up failure note (`doc/failures/startup.md`) records how the path got h
 
 `model/nona.va` is a Verilog-A model of the channel at one pair of codes, compiled by OpenVAF. Its input is a virtual ground at a fitted level under vdd, and the csa integrates the input current on its feedback capacitance and rises with one time constant. Its reset is a tanh-limited transconductance in two halves. The vref side follows the pair's tail node, about 2 us behind with a tenth of its swing at once, and the sense side returns through the pair's mirror, about 2.6 to 3 us behind. A slow integrator carries the detector leakage, a quarter of it at once and the rest through its transconductor's mirror, 13 to 21 us behind. The buffer drives the shaper's input through its output resistance. The shaper's input string is Cs and Rs in four sections with the rppd's substrate capacitance at their middles, its feedback is Rf parallel Cf2, and its amplifier is a transconductance set by the loop gain at 1/(Rs Cs). The follower adds its gain, its time constant and the baseline.
 
-`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset and the compensation, and the csa's buffer into the shaper. Besides the csa output it records the reset pair's tail, its mirror's gate and the hold node, whose shapes the currents of the two reset sides and of the compensation take, so the fit gets each share from them. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the mirror's lag and the reset's input range. These block runs and the channel benches leave the csa's far_low net free (the model failure note, section Reset after the power-up path, tells why). An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. A model run whose output barely rises on the pulse is refused, so a stalled run can't give a figure. The figures below come from the model bench in the fresh-clone CI run of 06be035, with the extracted csa core in the channel. The model runs use the gear method, since the trapezoidal rule rang up at one code of the slow corner in the records (model failure note, section Integration in the records).
+`testbench/model.py` takes every parameter from block runs at the corner. An AC run of the csa in the channel gives its rise, its reset and the compensation, and the csa's buffer into the shaper. Besides the csa output it records the reset pair's tail, its mirror's gate and the hold node, whose shapes the currents of the two reset sides and of the compensation take, so the fit gets each share from them. A transient of the csa alone on a 2000 e- and a 40000 e- charge pulse gives the charge gain, the mirror's lag and the reset's input range. These block runs and the channel benches leave the csa's far_low net free (the model failure note, section Reset after the power-up path, tells why). An AC run of the shaper and follower, driven at buf, gives the shaper's gain, both time constants, the loop gain and the substrate share, and the follower's figures. The model bench (`benches/model.py`) trims as the tester does, then runs the model and the channel on the 2000 e- BGO pulse at the trimmed codes. It also runs the model at the centre codes for our row model_function_typical, which holds it to the limits of function_typical. A model run whose output barely rises on the pulse is refused, so a stalled run can't give a figure. The figures below come from the model bench in the fresh-clone CI run of 0e86e5e, with the extracted csa core in the channel. The model runs use the gear method, since the trapezoidal rule rang up at one code of the slow corner in the records (model failure note, section Integration in the records).
 
 | corner | codes | model | channel | difference | model at the centre codes |
 | --- | --- | --- | --- | --- | --- |
