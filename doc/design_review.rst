@@ -276,4 +276,4 @@ mended.
        dropped.
      - ``.ci/run`` prints its wall time and the sum of the run times. The fresh-clone CI runs
        of 06be035 and 0e86e5e took 1775 s and 1732 s with 12519 s and 12388 s of run times,
-       against 6076 s and 40807 s at 29fc17a.
+       against 4711 s and 29396 s at 29fc17a on the same machine in the same session.

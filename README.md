@@ -100,6 +100,7 @@ A whole `.ci/run` takes about 30 minutes on 8 cores, and most of it is ngspice e
 | run | CI wall time | sum of run times | runs | longest run |
 | --- | --- | --- | --- | --- |
 | fresh-clone CI run of 29fc17a, before this work, with our other runs sharing the machine at low priority | 6076 s | 40807 s | 91 | 1629 s (linearity) |
+| fresh-clone CI run of 29fc17a again, with nothing else on the machine, in the same session as the runs below it | 4711 s | 29396 s | 91 | 1029 s (overload) |
 | fresh-clone CI run of ed68ddf, our loop runs on the machine for its last 15 minutes | 1923 s | 13810 s | 91 | 704 s (overload at slow_cold) |
 | fresh-clone CI run of 06be035 | 1775 s | 12519 s | 91 | 750 s (overload at slow_cold) |
 | fresh-clone CI run of 16897d7, with the mismatch rows moved before the overload | 1964 s | 12809 s | 91 | 820 s (overload at slow_cold, started 15 minutes in) |
