@@ -109,7 +109,9 @@ set num_threads=1
 # be the same: a corner with no temperature given and the same corner at its own temperature. And
 # the tester's decks are the same at every temperature of a corner and in every bench there.
 # ngspice gives the same output for the same deck, so a deck whose text and included files match
-# one that a run of this sign-off finished takes that run's log and tables. Benches that run
+# one that a run of this sign-off finished takes that run's log and tables. Only the files the
+# deck itself includes are read, not the ones they include in turn, which come from the same tree
+# in one sign-off; a planted fault's runs share among themselves only. Benches that run
 # decks in threads turn this off, since a deck's tables are found as the files that changed in
 # its folder while it ran.
 SHARING = True

@@ -56,7 +56,6 @@ def test_condition_needs_both():
         spice.condition("* run\n.param vdd=2.7\n")
 
 
-
 def decks(tmp_path, bench):
     folder = tmp_path / "spec" / bench / "tt"
     folder.mkdir(parents=True)
