@@ -56,7 +56,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. All figures come from the fresh-clone `.ci/run` of commit 0e86e5e with an empty HOME (the runs of 06be035 and 16897d7 before it gave the same figures), whose nona sign-off ended SIGNOFF OPEN with 20 of 24 spec items passed and both planted faults caught, and whose csa sign-off ended SIGNOFF OPEN on step_2000e alone. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. All figures come from the fresh-clone `.ci/run` of commit 0e86e5e with an empty HOME (the runs of 06be035 and 16897d7 before it and fd0012f after it gave the same figures), whose nona sign-off ended SIGNOFF OPEN with 20 of 24 spec items passed and both planted faults caught, and whose csa sign-off ended SIGNOFF OPEN on step_2000e alone. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
@@ -95,7 +95,7 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Sign-off time
 
-A whole `.ci/run` takes about 30 minutes on 8 cores, and most of it is ngspice evaluating the kit's PSP devices. Each command bench solves the channel's operating point once for every supply, temperature and pair of codes it needs and gives it to its later decks as `.nodeset` lines, so Newton reaches it in a few iterations where gmin stepping took tens of seconds. The loop bench switches its probes with `alter` and keeps one point for all its AC runs. A deck that another run of the same sign-off has finished, the same in its text and included files apart from comments and its own folder, takes that run's log and tables from `spec/shared_decks` instead of running again (`testbench/spice.py`). That way the tester's two readings are taken once a corner, and the runs that signoff makes twice for different rows, a corner with no temperature given and the same corner at its own temperature, run once. Runs that no row judges are make targets.
+A whole `.ci/run` takes 29 to 42 minutes on 8 cores in the runs below, and most of it is ngspice evaluating the kit's PSP devices. Each command bench solves the channel's operating point once for every supply, temperature and pair of codes it needs and gives it to its later decks as `.nodeset` lines, so Newton reaches it in a few iterations where gmin stepping took tens of seconds. The loop bench switches its probes with `alter` and keeps one point for all its AC runs. A deck that another run of the same sign-off has finished, the same in its text and included files apart from comments and its own folder, takes that run's log and tables from `spec/shared_decks` instead of running again (`testbench/spice.py`). That way the tester's two readings are taken once a corner, and the runs that signoff makes twice for different rows, a corner with no temperature given and the same corner at its own temperature, run once. Runs that no row judges are make targets.
 
 | run | CI wall time | sum of run times | runs | longest run |
 | --- | --- | --- | --- | --- |
@@ -105,8 +105,9 @@ A whole `.ci/run` takes about 30 minutes on 8 cores, and most of it is ngspice e
 | fresh-clone CI run of 06be035 | 1775 s | 12519 s | 91 | 750 s (overload at slow_cold) |
 | fresh-clone CI run of 16897d7, with the mismatch rows moved before the overload | 1964 s | 12809 s | 91 | 820 s (overload at slow_cold, started 15 minutes in) |
 | fresh-clone CI run of 0e86e5e, the overload first again | 1732 s | 12388 s | 91 | 746 s (overload at slow_cold) |
+| fresh-clone CI run of fd0012f, which differs from 0e86e5e by docs and a comment | 2500 s | 17629 s | 91 | 960 s (overload at slow_cold) |
 
-A run's time is the span of its folder, from its cells.spice to its last file, so a run that waits for another's deck counts its wait. In the run of 0e86e5e the start-up bench took 4376 s of the sum over its nine runs, the loop bench 1712 s over 21, the overload bench 1389 s over three and the trim bench 1004 s over 18. signoff starts runs in the order of the rows, the locked rows first, so our longest rows come first among ours, the overload first of all, since its run at slow_cold ends the sign-off when it starts late.
+A run's time is the span of its folder, from its cells.spice to its last file, so a run that waits for another's deck counts its wait. The run of fd0012f gave the same figures and shared the same 136 decks as that of 0e86e5e, and every bench in it took 30 to 60% longer, which points at the machine rather than the change, though we did not find what slowed it. In the run of 0e86e5e the start-up bench took 4376 s of the sum over its nine runs, the loop bench 1712 s over 21, the overload bench 1389 s over three and the trim bench 1004 s over 18. signoff starts runs in the order of the rows, the locked rows first, so our longest rows come first among ours, the overload first of all, since its run at slow_cold ends the sign-off when it starts late.
 
 ## Drawn core
 
