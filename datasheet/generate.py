@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from testbench import measure  # noqa: E402
+from testbench.spice import ELECTRON_CHARGE  # noqa: E402
 
 TEMPLATE = ROOT / "datasheet" / "template.md"
 CONFIGURATION = ROOT / "signoff" / "nona.toml"
@@ -40,7 +41,7 @@ PARAMETERS = {
     "shaper_pm": "Shaper phase margin",
     "reset_pm": "Reset loop phase margin",
     "startup": "Start-up after a supply ramp",
-    "startup_slow_ramp": "Start-up after a 1 ms supply ramp",
+    "startup_slow_ramp": "Start-up after a slow supply ramp",
     "startup_mismatch": "Start-up after a supply ramp, mismatch",
     "startup_hot": "csa output within 30 mV after a ramp at 85 C",
     "startup_hot_pulldown": "Pull-down firings after a ramp at 85 C",
@@ -53,6 +54,11 @@ PARAMETERS = {
     "reset_offset": "csa output offset from vref, mismatch",
     "gain_step": "Gain step from code 7 to 8",
 }
+
+# The trim bench measures these rows with the tester's pulse, not the detector's.
+FAST_CHARGE = "2000 e- fast charge through the tester's 1 pF"
+FAST_CHARGE_ROWS = ("gain", "gain_mismatch", "gain_untrimmed", "peaking")
+CHARGE_E = 2000
 
 NUMBER_WORDS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 8: "eight", 10: "ten"}
 
@@ -287,6 +293,10 @@ def characteristics(run, rows, corners, values, statuses):
             conditions = conditions_text(group, row, corners)
             for _, value in key:
                 conditions += f", {value.replace('p', ' pF') if value.endswith('p') else value}"
+            if name in FAST_CHARGE_ROWS:
+                conditions += f", {FAST_CHARGE}"
+            if bench.startswith("startup"):
+                conditions += f", {supply_ramp(run, bench)} ramp"
             unit = group[0][4] if group else row.get("unit", "")
             if not group:
                 cells = ["no figure", "", ""]
@@ -364,6 +374,215 @@ def extra_characteristics(run):
         f"{significant(baselines['tt'], 4)} | {significant(max(baselines.values()), 4)} | V | | printed | "
         f"{bench_source(run, 'linearity')}, linearity bench |")
     return lines, noise
+
+
+def supply_ramp(run, bench):
+    """The supply ramp that a start-up bench's runs share, as text such as '10 us'."""
+    ramps = {deck_parameter(deck, "ramp") for deck in sorted((run / "spec" / bench).glob("*/run.sp"))}
+    if len(ramps) != 1:
+        raise DatasheetError(f"the {bench} runs give {len(ramps)} supply ramps, not one")
+    ramp = ramps.pop()
+    return f"{ramp * 1e3:g} ms" if ramp >= 1e-3 else f"{ramp * 1e6:g} us"
+
+
+def value_at(values, row, corner, temp):
+    """One row's value at a corner and temperature, without mismatch."""
+    for name, conditions, sample, value, _, _ in values.get(row, []):
+        if name == corner and sample is None and int(conditions.get("temp", temp)) == temp:
+            return value
+    raise DatasheetError(f"the run has no {row} value at {corner} and {temp} C")
+
+
+def bgo_against_fast(values, found, corners):
+    """{corner: (BGO height in V, its peak time in s, fast-charge height in V, its peaking in s)}.
+
+    Both at the trimmed codes and the corner's own supply and temperature, the BGO pulse from the
+    linearity bench and the fast charge from the trim bench's gain and peaking rows.
+    """
+    compared = {}
+    for corner in CORNERS:
+        temp = int(corners[corner]["temp"])
+        gain = value_at(values, "gain", corner, temp)
+        peaking = value_at(values, "peaking", corner, temp)
+        _, _, height, peak_time = found[corner][CHARGE_E]
+        compared[corner] = (height, peak_time, gain * CHARGE_E * ELECTRON_CHARGE * 1e15, peaking * 1e-6)
+    return compared
+
+
+def bgo_lines(compared, source):
+    """Table lines of the 2000 e- BGO pulse's height and peak time at the trimmed codes."""
+    lines = []
+    for label, column, scale, unit in (("Output peak", 0, 1e3, "mV"), ("Peak time after the charge", 1, 1e6, "us")):
+        figures = {corner: compared[corner][column] * scale for corner in CORNERS}
+        lines.append(
+            f"| {label}, 2000 e- BGO pulse, trimmed codes (ours) | all corners | "
+            f"{significant(min(figures.values()), 4)} | {significant(figures['tt'], 4)} | "
+            f"{significant(max(figures.values()), 4)} | {unit} | | printed | {source}, linearity bench |")
+    return lines
+
+
+def bgo_shortfall(compared):
+    """How much lower, in %, and how much later, in us, the BGO pulse peaks at each corner."""
+    less = {corner: (1 - height / fast) * 100 for corner, (height, _, fast, _) in compared.items()}
+    later = {corner: (peak - peaking) * 1e6 for corner, (_, peak, _, peaking) in compared.items()}
+    return less, later
+
+
+def bgo_text(compared):
+    """The BGO pulse against a fast charge of the same size, for the detector's notes."""
+    less, later = bgo_shortfall(compared)
+
+    def spread(figures, unit):
+        low, high = significant(min(figures.values()), 2), significant(max(figures.values()), 2)
+        return f"{low}{unit}" if low == high else f"{low} to {high}{unit}"
+
+    height, peak, fast, peaking = compared["tt"]
+    return (f"At tt and the trimmed codes, 2000 e- in a BGO pulse give {significant(height * 1e3, 3)} mV "
+            f"at {significant(peak * 1e6, 3)} us after the pulse starts, where the same charge as a fast step "
+            f"gives {significant(fast * 1e3, 3)} mV at {significant(peaking * 1e6, 3)} us. Over the three "
+            f"corners the BGO pulse is {spread(less, '%')} lower and peaks {spread(later, ' us')} later.")
+
+
+# what the startup bench holds to its final value, by the name in its settle_NAME_us figures
+SETTLING_ITEMS = {"idd": "the supply current", "bleed": "the bleed current", "load": "the load current",
+                  "ref_csa": "the csa's reference", "ref_shaper": "the shaper's reference",
+                  "ref_follower": "the follower's reference", "reset": "the reset tail",
+                  "amp": "the csa output"}
+
+
+def last_settled(log):
+    """What a startup run saw settle last, from its settle_NAME_us figures, or None."""
+    times = {name[len("settle_"):-len("_us")]: value for name, value in bench_figures(log).items()
+             if name.startswith("settle_") and name.endswith("_us") and name != "settle_us"}
+    if not times:
+        return None
+    last = max(times, key=times.get)
+    if last not in SETTLING_ITEMS:
+        raise DatasheetError(f"{log}: no name for the settling item {last}")
+    return SETTLING_ITEMS[last]
+
+
+def startup_text(run, rows, values):
+    """The start-up rows in words: the ramp, where the row is met and missed, and what came last."""
+    row = next(row for row in rows if row["name"] == "startup")
+    limit = row["max"]
+    temp = int(row["at"]["temp"][0])
+    figures = {corner: value for corner, _, sample, value, _, _ in values.get("startup", []) if sample is None}
+    met = [corner for corner in CORNERS if figures.get(corner, math.inf) <= limit]
+    missed = [corner for corner in CORNERS if corner not in met]
+
+    def listed(corners):
+        parts = [f"{significant(figures[corner], 3)} us at {corner}" if corner in figures
+                 else f"no figure at {corner}" for corner in corners]
+        return ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1]
+
+    def lasts(folders):
+        found = sorted({last for last in (last_settled(folder / "run.log") for folder in folders) if last})
+        return " and ".join(found)
+
+    text = (f"After a {supply_ramp(run, 'startup')} supply ramp at {temp} C, the startup bench waits until the "
+            f"supply current, the csa's bleed, load and reset tail currents and the blocks' reference currents "
+            f"are within 2% of their final values, and the csa output within 30 mV of vref. ")
+    if not missed:
+        text += f"That takes {listed(met)}, within the limit of {limit:g} us."
+    else:
+        text += f"That takes {listed(met)}, but " if met else "That takes "
+        text += listed(missed)
+        last = lasts(run / "spec" / "startup" / f"{corner}_temp_{temp}" for corner in missed if corner in figures)
+        text += f", where {last} comes last" if last else ""
+        text += f", so start-up misses its limit of {limit:g} us at {' and '.join(missed)}."
+
+    mismatch_row = next(row for row in rows if row["name"] == "startup_mismatch")
+    samples = mismatch_row.get("samples", 0)
+    mismatch = [value for _, _, sample, value, _, _ in values.get("startup_mismatch", []) if sample is not None]
+    if samples:
+        where = " and ".join(mismatch_row.get("corners", []))
+        text += f" Over {NUMBER_WORDS.get(samples, samples)} mismatch samples at {where} it takes "
+        text += f"{significant(min(mismatch), 3)} to {significant(max(mismatch), 3)} us" if mismatch else "no figure"
+        if mismatch and len(mismatch) < samples:
+            text += f", and {samples - len(mismatch)} of them give no figure"
+        last = lasts(sorted((run / "spec" / "startup").glob("*_sample_*")))
+        text += f", with {last} last" if last else ""
+        text += "." if max(mismatch, default=math.inf) <= limit else ", so it misses the limit in mismatch too."
+
+    slow = [value for _, _, _, value, _, _ in values.get("startup_slow_ramp", [])]
+    slow_ramp = supply_ramp(run, "startup_slow_ramp")
+    if slow:
+        text += f" After a {slow_ramp} ramp it takes {significant(max(slow), 3)} us."
+    else:
+        stopped = None
+        for log in sorted((run / "spec" / "startup_slow_ramp").glob("*/run.log")):
+            found = re.search(r"Timestep too small; time = (\S+),", read_text(log))
+            stopped = stopped or (found and number(found.group(1), f"{log}: stop time"))
+        text += f" A {slow_ramp} ramp gives no figure yet"
+        text += (f", because ngspice stops {significant(stopped * 1e6, 3)} us into it with its timestep too small"
+                 if stopped else "")
+        text += ". The table of rows not met above gives the pending list's reason."
+    return text
+
+
+def deck_parameter(deck, name):
+    """A '.param' value of a start-up deck, in SI units."""
+    found = re.search(rf"^\.param\b.*\b{name}=(\S+)", read_text(deck), re.MULTILINE)
+    if not found:
+        raise DatasheetError(f"{deck} sets no {name}")
+    return spice_value(found.group(1), {})
+
+
+def after_window_text(run):
+    """When the csa output stops moving after the slow loop's window, from the long start-up run.
+
+    The window's end shows as the csa output's last step faster than 3 mV/us after the hand-over.
+    The startup bench records the csa output but not `out`, which follows its steps through the
+    shaper.
+    """
+    folders = sorted((run / "spec" / "startup_hot").glob("*_temp_*"))
+    if len(folders) != 1:
+        raise DatasheetError(f"the run has {len(folders)} startup_hot runs, not one")
+    folder = folders[0]
+    corner, _, temp = folder.name.rpartition("_temp_")
+    ramp = deck_parameter(folder / "run.sp", "ramp")
+    length = deck_parameter(folder / "run.sp", "run")
+    handover = bench_figures(folder / "run.log").get("handover_us")
+    if handover is None:
+        raise DatasheetError(f"{folder}/run.log prints no handover_us")
+    time, _, output, _ = columns(folder / "startup.data", 3)
+    time = (time - ramp) * 1e6
+    final = float(numpy.mean(output[time >= time[-1] * 0.98]))
+    slope = numpy.abs(numpy.diff(output) / numpy.diff(time)) * 1e3
+    moving = numpy.nonzero((slope > 3) & (time[1:] > handover))[0]
+    if not moving.size:
+        raise DatasheetError(f"{folder}/startup.data: the csa output makes no step after the hand-over")
+    window_end = time[moving[-1] + 1]
+    away = numpy.nonzero(numpy.abs(output - final) > 5e-3)[0]
+    settled = time[away[-1] + 1] if away.size else 0.0
+
+    # the short runs end before the window does if the hot window alone outlasts them
+    short = {}
+    for short_folder in sorted((run / "spec" / "startup").glob("*_temp_*")):
+        figures = bench_figures(short_folder / "run.log")
+        short[short_folder.name] = (deck_parameter(short_folder / "run.sp", "run") * 1e6,
+                                    figures.get("handover_us"))
+    short_temps = sorted({int(name.split("_temp_")[1].split("_")[0]) for name in short})
+    cut = all(handover_short is not None and handover_short + window_end - handover > length_short
+              for length_short, handover_short in short.values())
+
+    text = (f"After the interval, the slow loop's window runs on for {significant(window_end - handover, 2)} us "
+            f"at {corner} and {temp} C, and for longer in the cold, since a PTAT current times it. The csa "
+            f"output still moves while the window runs, and `out` swings with it, so a measurement must wait "
+            f"until `out` has settled after the window. In the {length * 1e3:g} ms start-up run at {corner} and "
+            f"{temp} C, the interval ends {significant(handover, 2)} us after the ramp and the window "
+            f"{significant(window_end, 2)} us after it, where the csa output steps for the last time. From "
+            f"{significant(settled, 2)} us on the csa output stays within 5 mV of its final level. The startup "
+            f"bench records the csa output but not `out`")
+    if cut and short_temps:
+        lengths = sorted({length_short for length_short, _ in short.values()})
+        text += (f", and its runs at {' and '.join(f'{t} C' for t in short_temps)} end "
+                 f"{' or '.join(significant(value, 2) for value in lengths)} us after the ramp, before their "
+                 f"windows end, so we have no such time for the cold corners yet.")
+    else:
+        text += "."
+    return text
 
 
 # process corners at the tester's condition, where make code-ranges reads the ends of the ranges
@@ -589,19 +808,16 @@ def columns(path, count):
 
 
 def plot_startup(run, path, footer):
-    folder = run / "spec" / "startup" / "slow_cold_temp_-40.0"
+    folder = run / "spec" / "startup" / "slow_cold_temp_-40"
     time, supply, output, bleed = columns(folder / "startup.data", 3)
-    found = re.search(r"^\.param ramp=(\S+)", read_text(folder / "run.sp"), re.MULTILINE)
-    if not found:
-        raise DatasheetError(f"{folder / 'run.sp'} sets no ramp")
-    ramp = spice_value(found.group(1), {})
+    ramp = deck_parameter(folder / "run.sp", "ramp")
     figure, (volts, share) = start_figure(rows=2)
     time = (time - ramp) * 1e6
     volts.plot(time, supply, color="0.4", label="vdd")
     volts.plot(time, output, color="tab:blue", label="csa output")
     volts.set_ylabel("V")
     volts.legend(loc="lower right", frameon=False)
-    volts.set_title("Start-up at slow_cold and -40 C, 10 us supply ramp")
+    volts.set_title(f"Start-up at slow_cold and -40 C, {supply_ramp(run, 'startup')} supply ramp")
     share.plot(time, bleed * 100, color="tab:orange")
     share.axhspan(98, 102, color="0.85")
     share.set_ylim(0, 120)
@@ -691,7 +907,8 @@ def device_area(subcircuits, name, given=None):
     for instance, model, settings in instances:
         values = {key: spice_value(value, parameters) for key, value in settings.items()}
         if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            total += values["w"] * values["l"] + values["as"] + values["ad"]
+            # A device given no junction areas has none in ngspice either (bias_timer's source).
+            total += values["w"] * values["l"] + values.get("as", 0) + values.get("ad", 0)
         elif model in ("rppd", "cap_cmim"):
             total += values["w"] * values["l"]
         elif model in subcircuits:
@@ -767,6 +984,8 @@ def main(arguments=None):
     extra_lines, supply_noise = extra_characteristics(run)
     trim_codes, ranges = trim_table(run, options.code_ranges)
     found = pulses(run)
+    compared = bgo_against_fast(values, found, corner_settings)
+    less, later = bgo_shortfall(compared)
     code_table = read_code_table(options.code_table) if options.code_table else None
     drawn_area = core_area(options.core_run or run.parent / "csa")
     area = area_table(drawn_area)
@@ -794,7 +1013,8 @@ def main(arguments=None):
         "made_by": options.made_by,
         "verdict": verdict,
         "corners": corner_table(corners),
-        "characteristics": "\n".join(table_lines + extra_lines),
+        "characteristics": "\n".join(table_lines + extra_lines
+                                     + bgo_lines(compared, bench_source(run, "linearity"))),
         "open_rows": open_rows(rows, statuses, report_items, pending_reasons()),
         "trim_codes": trim_codes,
         "figures": str(figures_folder),
@@ -810,6 +1030,15 @@ def main(arguments=None):
                        "curves show only codes 0 and 15 at 27 C and 3.3 V at each process corner "
                        "(`make code-ranges`)."),
         "selftest": selftest_text(values),
+        "bgo_less": f"{less['tt']:.0f}%",
+        "bgo_later": significant(later["tt"], 1),
+        "bgo_pulse": bgo_text(compared),
+        "startup": startup_text(run, rows, values),
+        "after_window": after_window_text(run),
+        "overload_note": ("The runs with the pull-down held off come from `make overload-comparison`, "
+                          "whose run the overload comparison names."
+                          if options.overload_comparison else
+                          "All of them run with the pull-down armed, as in the sign-off."),
         "core_area": f"{drawn_area:.0f}",
         "area_table": area[0],
         "area_ratio": f"{area[1]:.2f}",

@@ -1,5 +1,6 @@
 """The datasheet generator's readers and summaries, on small inputs with known answers."""
 
+import numpy
 import pytest
 
 from datasheet import generate
@@ -168,3 +169,94 @@ def test_garbled_comparison_curve_fails(tmp_path):
         write(tmp_path / "held" / "spec" / "overload_comparison" / corner, "overload.data", "0 x\n")
     with pytest.raises(DatasheetError):
         generate.overload_curves(tmp_path / "run", tmp_path / "held")
+
+
+def startup_deck(folder, ramp="10u", length="50u"):
+    write(folder, "run.sp", f"NONA channel start-up\n.param ramp={ramp} run={length}\n.end\n")
+
+
+def test_supply_ramp_of_a_bench(tmp_path):
+    for corner in CORNERS:
+        startup_deck(tmp_path / "spec" / "startup" / f"{corner}_temp_-40")
+    startup_deck(tmp_path / "spec" / "startup_slow_ramp" / "slow_cold_temp_-40", ramp="1m")
+    assert generate.supply_ramp(tmp_path, "startup") == "10 us"
+    assert generate.supply_ramp(tmp_path, "startup_slow_ramp") == "1 ms"
+
+
+@pytest.mark.parametrize("decks", [{}, {"tt": "10u", "fast_hot": "20u"}])
+def test_missing_or_mixed_ramps_fail(tmp_path, decks):
+    for corner, ramp in decks.items():
+        startup_deck(tmp_path / "spec" / "startup" / f"{corner}_temp_-40", ramp=ramp)
+    with pytest.raises(DatasheetError):
+        generate.supply_ramp(tmp_path, "startup")
+
+
+def test_last_settled_item(tmp_path):
+    log = write(tmp_path, "run.log", "settle_idd_us = 7.5\nsettle_reset_us = 30.9\nsettle_amp_us = 12\n"
+                "settle_us = 30.9\n")
+    assert generate.last_settled(log) == "the reset tail"
+    assert generate.last_settled(write(tmp_path, "empty.log", "no figure\n")) is None
+
+
+def test_bgo_pulse_against_a_fast_charge():
+    values = {"gain": [(corner, {"temp": str(settings["temp"])}, None, 0.1, "V/fC", "schematic")
+                       for corner, settings in CORNERS.items()],
+              "peaking": [(corner, {"temp": str(settings["temp"])}, None, 1.0, "us", "schematic")
+                          for corner, settings in CORNERS.items()]}
+    # 2000 e- at 0.1 V/fC is 32.04 mV, so 29.48 mV is 8% lower
+    found = {corner: {2000: (None, None, 0.032044 * 0.92, 1.36e-6)} for corner in CORNERS}
+    compared = generate.bgo_against_fast(values, found, CORNERS)
+    less, later = generate.bgo_shortfall(compared)
+    assert less["tt"] == pytest.approx(8, abs=0.01)
+    assert later["fast_hot"] == pytest.approx(0.36)
+    assert "8.0% lower and peaks 0.36 us later" in generate.bgo_text(compared)
+
+
+def test_bgo_comparison_needs_the_trimmed_rows():
+    with pytest.raises(DatasheetError):
+        generate.bgo_against_fast({}, {}, CORNERS)
+
+
+def test_window_end_from_the_long_run(tmp_path):
+    folder = tmp_path / "spec" / "startup_hot" / "fast_hot_temp_85"
+    startup_deck(folder, length="3m")
+    write(folder, "run.log", "handover_us = 7.5\n")
+    # a step of 8 mV at 71 us after the ramp, which falls under 3 mV/us and into 5 mV by 72 us
+    lines = []
+    for index in range(400):
+        time = 10e-6 + index * 0.5e-6
+        output = 1.2 + (0.008 * numpy.exp(-(time - 81e-6) / 2e-6) if time >= 81e-6 else -0.05 * (time < 30e-6))
+        lines.append(f"{time:.6e} 3.6 {output:.6f} 1.0\n")
+    write(folder, "startup.data", "".join(lines))
+    for corner in CORNERS:
+        short = tmp_path / "spec" / "startup" / f"{corner}_temp_-40"
+        startup_deck(short)
+        write(short, "run.log", "handover_us = 9\n")
+    text = generate.after_window_text(tmp_path)
+    assert "the window 72 us after it" in text and "runs on for 64 us" in text
+    assert "From 72 us on" in text and "before their windows end" in text
+
+
+def test_startup_in_words(tmp_path):
+    rows = [{"name": "startup", "max": 20, "at": {"temp": [-40]}},
+            {"name": "startup_mismatch", "max": 20, "samples": 2, "corners": ["slow_cold"]}]
+    figures = {"tt": 11.6, "slow_cold": 30.9, "fast_hot": 15.8}
+    for corner, figure in figures.items():
+        folder = tmp_path / "spec" / "startup" / f"{corner}_temp_-40"
+        startup_deck(folder)
+        write(folder, "run.log", f"settle_idd_us = 5\nsettle_reset_us = {figure}\n")
+    for sample in (1, 2):
+        write(tmp_path / "spec" / "startup" / f"slow_cold_temp_-40_sample_{sample}", "run.log",
+              "settle_amp_us = 46.6\nsettle_reset_us = 20\n")
+    slow = tmp_path / "spec" / "startup_slow_ramp" / "slow_cold_temp_-40"
+    startup_deck(slow, ramp="1m")
+    write(slow, "run.log", "doAnalyses: TRAN:  Timestep too small; time = 0.000592338, timestep = 3e-18\n")
+    values = {"startup": [(corner, {"temp": "-40"}, None, figure, "us", "schematic")
+                          for corner, figure in figures.items()],
+              "startup_mismatch": [("slow_cold", {"temp": "-40"}, 1, 20.3, "us", "schematic"),
+                                   ("slow_cold", {"temp": "-40"}, 2, 46.6, "us", "schematic")]}
+    text = generate.startup_text(tmp_path, rows, values)
+    assert "11.6 us at tt and 15.8 us at fast_hot, but 30.9 us at slow_cold, where the reset tail" in text
+    assert "misses its limit of 20 us at slow_cold." in text
+    assert "20.3 to 46.6 us, with the csa output last, so it misses" in text
+    assert "A 1 ms ramp gives no figure yet, because ngspice stops 592 us into it" in text

@@ -2,7 +2,7 @@
 
 This file is generated whole by `make datasheet` (`datasheet/generate.py`) from the template `datasheet/template.md` and the sign-off run named under Electrical characteristics. Edit the template and rerun, never this file.
 
-NONA is one charge-sensitive readout channel for a PIN photodiode on a BGO scintillator, built as a hard macro in IHP SG13G2 on the 3.3 V sg13_hv devices. A charge of 0 to 8000 e- on the detector gives a positive pulse at `out` that peaks 1.0 us later with a height of 0.1 V/fC, into the 10 pF sampling capacitor of an ADC. Its main figure is noise, at most 300 e- rms from a 10 pF detector at 1.0 us peaking from -40 to 85 C and 2.7 to 3.6 V.
+NONA is one charge-sensitive readout channel for a PIN photodiode on a BGO scintillator, built as a hard macro in IHP SG13G2 on the 3.3 V sg13_hv devices. A fast charge of 0 to 8000 e- on the detector, such as the tester's step through its 1 pF calibration capacitor, gives a positive pulse at `out` that peaks 1.0 us later with a height of 0.1 V/fC, into the 10 pF sampling capacitor of an ADC. The detector's own pulse, with the 0.3 us decay of BGO, comes out about {{bgo_less}} lower and peaks about {{bgo_later}} us later (Detector, under Application notes). Its main figure is noise, at most 300 e- rms from a 10 pF detector at 1.0 us peaking from -40 to 85 C and 2.7 to 3.6 V.
 
 The preamplifier has no feedback resistor. A Krummenacher pair compares its output with vref and removes the signal charge from the 50 fF feedback capacitor with a decay constant near 10 us. A separate transistor, held by a slow loop on its own gate capacitor, carries the detector leakage, so the decay does not follow the leakage. A CR-RC shaper of equal time constants follows, with its gain set by switched input branches and its time constants by switched resistor segments. Two static 4-bit codes, pt and gain, trim the peaking time and the gain at test. There is no clock and no logic, since each code bit drives its own switches.
 
@@ -92,6 +92,14 @@ Gain and peaking time over each pt code and each gain code. {{code_table}}
 
 ![Gain and peaking over the gain code]({{figures}}/gain_code.png)
 
+The csa output and the bleed current after a supply ramp at slow_cold and -40 C, from the startup bench.
+
+![Start-up at slow_cold]({{figures}}/startup.png)
+
+The csa output's recovery from 800000 e-, a hundred times full scale, at each corner. {{overload_note}}
+
+![Recovery from 800000 e-]({{figures}}/overload.png)
+
 The drawn csa core, {{core_area}} um², from `make layout-png`.
 
 ![csa core layout](csa_layout.png)
@@ -102,7 +110,17 @@ The drawn csa core, {{core_area}} um², from `make layout-png`.
 
 The PIN photodiode's anode goes to `in`, which sits about 0.6 V below vdd, where the input transistor's gate is. Its cathode takes the reverse bias and must be decoupled to vdd, not to ground, because the input transistor's source is at vdd and any voltage between cathode and vdd is seen as input signal. The benches model the detector as 10 pF with a leakage into `in` of 200 pA at 27 C, five times more every 58 C (31 pA at -40 C, 1 nA at 85 C), together with its shot noise, and a charge pulse with the 0.3 us decay of BGO.
 
+The gain and peaking rows hold for a fast charge, which is how the tester measures them. {{bgo_pulse}} Take the energy scale and the ADC's sampling time from the BGO pulse's figures in the table of electrical characteristics, not from the gain and peaking rows.
+
 The leakage must flow into `in`, as it does from a reverse-biased diode on its anode. The compensation transistor can only sink, and a small standing current into `in` keeps it working when the reset pair's offset is larger than the leakage, as it can be at -40 C. A detector whose current flows out of `in` can't be held. The leakage adds shot noise (48 e- at 200 pA and 1 us, about 107 e- at 1 nA), which is in the ENC figures above.
+
+### Power-up
+
+After a supply ramp the detector carries `in` up with vdd, which leaves the input transistor off. A power-up interval of a few microseconds, timed in the bias block by PTAT currents, pulls `in` down and presets the csa's bias nodes, and at its end it hands the channel over to its own loops. A window after the interval helps the slow loop take over the detector's leakage. The [README's power-up section](../README.md#power-up) lists the phases.
+
+{{startup}} The start-up curve above shows the csa output and the bleed current at slow_cold after the ramp.
+
+{{after_window}}
 
 ### Self-test and calibration
 
