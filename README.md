@@ -1,6 +1,6 @@
 # NONA
 
-NONA is one charge-sensitive readout channel for a PIN photodiode on a BGO scintillator, built as a hard macro in IHP SG13G2 on the 3.3 V sg13_hv devices. A charge of 0 to 8000 e- on the detector gives a positive pulse at the output that peaks 1.0 us later with a height of 0.1 V/fC. Two static 4-bit codes trim the peaking time and the gain at test. Its main figure is noise, at most 300 e- rms from a 10 pF detector at 1.0 us peaking over -40 to 85 C and 2.7 to 3.6 V.
+NONA is one charge-sensitive readout channel for a PIN photodiode on a BGO scintillator, built as a hard macro in IHP SG13G2 on the 3.3 V sg13_hv devices. A fast charge of 0 to 8000 e- on the detector, such as the tester's step through its 1 pF calibration capacitor, gives a positive pulse at the output that peaks 1.0 us later with a height of 0.1 V/fC. The detector's own pulse, with the 0.3 us decay of BGO, comes out about 8% lower and peaks about 0.36 us later (Results). Two static 4-bit codes trim the peaking time and the gain at test. Its main figure is noise, at most 300 e- rms from a 10 pF detector at 1.0 us peaking over -40 to 85 C and 2.7 to 3.6 V.
 
 ```
               Cf 50 fF
@@ -56,7 +56,7 @@ make test                # the trim procedure's and the measurements' tests
 
 ## Results
 
-The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. All figures come from the fresh-clone `.ci/run` of commit 0e86e5e with an empty HOME (the runs of 06be035 and 16897d7 before it and fd0012f after it gave the same figures), whose nona sign-off ended SIGNOFF OPEN with 20 of 24 spec items passed and both planted faults caught, and whose csa sign-off ended SIGNOFF OPEN on step_2000e alone. The rows marked ours are the project's own, not the specification's. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
+The csa core is drawn, and every channel bench simulates its extracted netlist together with the schematics of csa_bias, the shaper, the follower and the bias block, which keep their estimated wire loads. signoff labels such a channel row "met on the schematic", because most of the channel is still schematic. In the table below, "extracted core" marks figures from that channel, or from the csa alone as extracted. All figures come from the fresh-clone `.ci/run` of commit dd5e3f3 with an empty HOME (the runs of 06be035, 16897d7, 0e86e5e, fd0012f and 9fdf3f6 before it gave the same figures), whose nona sign-off ended SIGNOFF OPEN with 20 of 24 spec items passed and both planted faults caught, and whose csa sign-off ended SIGNOFF OPEN on step_2000e alone. The rows marked ours are the project's own, not the specification's. The gain and peaking rows hold for a 2000 e- fast charge through the tester's 1 pF capacitor, as the trim measures them, and the function rows for a 2000 e- BGO pulse. The supply noise limit in the port table comes from the enc bench's supply-to-output transfer at tt in the same run.
 
 | row | limit | figure | corner | status | source |
 | --- | --- | --- | --- | --- | --- |
@@ -64,10 +64,10 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | function | 21.1 to 39.3 mV | 27.47 to 31.13 mV | all three | met | extracted core |
 | enc | at most 300 e- rms | 148.3 to 241.3 e- rms, worst at slow_cold and 85 C | all, -40 to 85 C | met | extracted core |
 | enc_stretch | at most 200 e- rms | 182.9 e- rms | tt | met (stretch) | extracted core |
-| peaking | 0.94 to 1.06 us | 0.967 to 1.050 us | all, -40 to 85 C | met | extracted core |
-| gain | 0.097 to 0.103 V/fC | 0.0988 to 0.0996 V/fC | all, -40 to 85 C | met | extracted core |
-| gain_mismatch | 0.097 to 0.103 V/fC | 0.0990 to 0.0997 V/fC | tt, six samples | met | extracted core |
-| gain_untrimmed | 0.085 to 0.115 V/fC | 0.0909 to 0.1077 V/fC | all three | met (stretch) | extracted core |
+| peaking | 0.94 to 1.06 us | 0.967 to 1.050 us | all, -40 to 85 C, 2000 e- fast charge | met | extracted core |
+| gain | 0.097 to 0.103 V/fC | 0.0988 to 0.0996 V/fC | all, -40 to 85 C, 2000 e- fast charge | met | extracted core |
+| gain_mismatch | 0.097 to 0.103 V/fC | 0.0990 to 0.0997 V/fC | tt, six samples, 2000 e- fast charge | met | extracted core |
+| gain_untrimmed | 0.085 to 0.115 V/fC | 0.0909 to 0.1077 V/fC | all three, 2000 e- fast charge | met (stretch) | extracted core |
 | selftest_charge | 1700 to 2300 e- | 1915 to 2304 e-, over at slow_cold | all three | missed (stretch, listed) | extracted core |
 | linearity | at most 1% of full scale | 0.014 to 0.022% | all three | met | extracted core |
 | preamp_pm | at least 55 deg | 86.8 deg worst | slow_cold, 2 pF | met | extracted core |
@@ -89,6 +89,8 @@ The csa core is drawn, and every channel bench simulates its extracted netlist t
 | gain_step (ours) | 1.6 to 3.2% | 2.23 to 2.28% | all three | met | extracted core |
 | step_2000e (csa, ours) | 5.2 to 7.1 mV | 5.43 to 6.47 mV | all three | met on the extracted core, pending while csa_bias is undrawn | extracted core |
 
+The BGO pulse comes out lower and later than the fast charge. At tt and the trimmed codes, 2000 e- in a BGO pulse give 29.2 mV at 1.35 us after the pulse starts (linearity bench), where the same charge as a fast step gives 31.8 mV at 0.991 us (trim bench), and over the three corners the BGO pulse is 7.7 to 8.2% lower and peaks 0.36 us later (same run, extracted core). An ADC should sample at the BGO pulse's peak and take its energy scale from these figures.
+
 The datasheet, `doc/datasheet.md`, gives these figures as minimum, typical and maximum with the main curves and the application notes.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`. The block benches were also run once at the specification's crossings (`make crossings`, recorded in `doc/crossings.md`). There the reset decay leaves our 8 to 12 us window at ss with bcs passives and -40 C and at ff with wcs passives, 2.7 V and 85 C, which is listed too.
@@ -106,6 +108,8 @@ A whole `.ci/run` takes 29 to 42 minutes on 8 cores in the runs below, and most 
 | fresh-clone CI run of 16897d7, with the mismatch rows moved before the overload | 1964 s | 12809 s | 91 | 820 s (overload at slow_cold, started 15 minutes in) |
 | fresh-clone CI run of 0e86e5e, the overload first again | 1732 s | 12388 s | 91 | 746 s (overload at slow_cold) |
 | fresh-clone CI run of fd0012f, which differs from 0e86e5e by docs and a comment | 2500 s | 17629 s | 91 | 960 s (overload at slow_cold) |
+| fresh-clone CI run of 9fdf3f6, the landed commit of that work | 1815 s | 12781 s | 91 | 782 s (overload at slow_cold) |
+| fresh-clone CI run of dd5e3f3, with the datasheet generator's changes | 1812 s | 12945 s | 91 | 765 s (overload at slow_cold) |
 
 A run's time is the span of its folder, from its cells.spice to its last file, so a run that waits for another's deck counts its wait. The run of fd0012f gave the same figures and shared the same 136 decks as that of 0e86e5e, and every bench in it took 30 to 60% longer, which points at the machine rather than the change, though we did not find what slowed it. In the run of 0e86e5e the start-up bench took 4376 s of the sum over its nine runs, the loop bench 1712 s over 21, the overload bench 1389 s over three and the trim bench 1004 s over 18. signoff starts runs in the order of the rows, the locked rows first, so our longest rows come first among ours, the overload first of all, since its run at slow_cold ends the sign-off when it starts late.
 
@@ -117,7 +121,7 @@ Magic writes every finger as a device of its own, which made the pulse bench at 
 
 ## Power-up
 
-After a supply ramp the detector carries `in` up with vdd, so the input transistor is off and only sub-nA currents could bring the channel back. The channel therefore has a power-up interval of about 6 to 8 us, timed in the bias block by PTAT currents into cap_cmim timers. The csa holds the interval at its start while its output is more than about 0.2 V under or 0.15 V over vref, or while the input transistor is off, so the same path also serves an overload. Once the interval ends, nothing of it draws current but a few nA (the startup bench prints it as powerup_idle_na).
+After a supply ramp the detector carries `in` up with vdd, so the input transistor is off and only sub-nA currents could bring the channel back. The channel therefore has a power-up interval, timed in the bias block by PTAT currents into cap_cmim timers, which lasted 3.1 to 7.8 us in the startup runs of the fresh-clone CI run of dd5e3f3 (extracted core). The csa holds the interval at its start while its output is more than about 0.2 V under or 0.15 V over vref, or while the input transistor is off, so the same path also serves an overload. Once the interval ends, nothing of it draws current but a few nA (the startup bench prints it as powerup_idle_na).
 
 | phase | what runs | where |
 | --- | --- | --- |
@@ -185,13 +189,13 @@ The procedure takes each code's effect from `nona/code_table.csv`, which holds t
 | `make test` | includes a test that the committed table is exactly what the generator writes from that run's figures, kept in `tests/cases/code_table_tt.log` |
 | `make sim BENCH=trim` | trims one die as the tester does and measures it at the corner |
 
-With the generated table, the trim bench (`signoff sim signoff/nona.toml trim`, extracted csa core with the other blocks as schematics, commit 3df787b) trims each corner's die at 27 C and 3.3 V and then holds both rows over -40 to 85 C. Its second readings lay within 0.6% of what the table predicts from the first, mismatch samples included. The runs are recorded in `doc/failures/trim.md`.
+With the generated table, the trim bench trims each corner's die at 27 C and 3.3 V and then holds both rows over -40 to 85 C. In the fresh-clone CI run of dd5e3f3 (extracted csa core, the other blocks as schematics) its second readings lay within 0.33% of what the trim procedure predicts from the first, the six mismatch samples at tt included (the procedure's prediction applied to the readings that the trim bench printed). The sign-off runs mismatch samples at tt alone, and the earlier runs with samples at every corner are in the trim failure note.
 
 | corner | codes | peaking after trim | gain after trim | six mismatch samples, gain |
 | --- | --- | --- | --- | --- |
-| tt | pt 7, gain 9 | 0.994 to 1.042 us | 0.0989 to 0.0994 V/fC | 0.0991 to 0.1008 V/fC at 27 C |
-| slow_cold | pt 2, gain 14 | 0.992 to 1.038 us | 0.0991 to 0.0994 V/fC | 0.0985 to 0.1001 V/fC at -40 C |
-| fast_hot | pt 13, gain 4 | 0.968 to 1.016 us | 0.0985 to 0.0992 V/fC | 0.0987 to 0.1008 V/fC at 85 C |
+| tt | pt 6, gain 9 | 0.967 to 1.019 us | 0.0989 to 0.0994 V/fC | 0.0990 to 0.0997 V/fC at 27 C, all at pt 6, gain 9 |
+| slow_cold | pt 2, gain 14 | 1.000 to 1.050 us | 0.0993 to 0.0996 V/fC | not run in the sign-off |
+| fast_hot | pt 13, gain 4 | 0.977 to 1.028 us | 0.0988 to 0.0995 V/fC | not run in the sign-off |
 
 ## Layout of the project
 
