@@ -234,6 +234,11 @@ def summary(values, corners):
     return min(numbers), typical, max(numbers)
 
 
+def spoken(parts):
+    """['a', 'b', 'c'] -> 'a, b and c'."""
+    return ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1]
+
+
 def conditions_text(values, row, corners):
     names = sorted({corner for corner, _, _, _, _, _ in values} or set(row.get("corners", [])),
                    key=lambda name: CORNERS.index(name) if name in CORNERS else 99)
@@ -244,8 +249,7 @@ def conditions_text(values, row, corners):
     names = names or row.get("corners", list(CORNERS))
     text = "all corners" if set(names) == set(CORNERS) else ", ".join(names)
     if temps:
-        text += " at " + ", ".join(str(t) for t in temps[:-1]) + (" and " if len(temps) > 1 else "") \
-            + f"{temps[-1]} C"
+        text += f" at {spoken([str(t) for t in temps])} C"
     elif names and all(name in corners for name in names) and len(names) == 1:
         text += f" ({corners[names[0]]['vdd']:g} V, {corners[names[0]]['temp']} C)"
     if samples:
@@ -474,7 +478,7 @@ def startup_text(run, rows, values):
     def listed(corners):
         parts = [f"{significant(figures[corner], 3)} us at {corner}" if corner in figures
                  else f"no figure at {corner}" for corner in corners]
-        return ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1]
+        return spoken(parts)
 
     def lasts(folders):
         found = sorted({last for last in (last_settled(folder / "run.log") for folder in folders) if last})
